@@ -1,0 +1,36 @@
+PYTHON ?= /usr/bin/python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt_27C_1v80
+FAST ?= 1
+
+export TMPDIR ?= /tmp
+
+.PHONY: all sequencer unit signoff test conv clean
+
+all: sequencer
+
+# SEQUENCER
+sequencer: build/sequencer.sp
+
+build/sequencer.sp: rtl/sequencer.sv scripts/synth_sequencer.sh
+	bash scripts/synth_sequencer.sh
+
+# TESTS
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: all unit signoff
+
+# ONE TYPICAL CONVERSION
+conv: all
+	$(SIGNOFF) sim signoff/cim_column.toml conv --corner $(CORNER) --at fast=$(FAST)
+
+clean:
+	rm -rf build

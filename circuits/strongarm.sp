@@ -1,0 +1,81 @@
+.subckt strongarm inp inn clk q vdd vss
+
+* BIAS
+* A long PMOS with its gate on vss sets the preamplifier current. The loads are PMOS of the
+* same kind in triode, so the load drop tracks the overdrive and the gain stays near 9.
+xm30 nb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.5 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ about 1.5 uA at typical
+xm31 nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm32 ptail nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ four times the reference
+
+* PREAMPLIFIER
+* The clocked pair draws its channel charge from its gates at every strobe. inp sits on 8 pF
+* and inn behind the pin's source impedance, so a direct pair turns that charge into an
+* offset of several millivolts. The static pair keeps its gate charge constant.
+* The pair is nfet_01v8_lvt because a pfet_01v8 pair passes only nanoamperes at
+* VSG = vdd - 0.70 V (0.92 V at 1.62 V, sf, -40 C).
+* The cascodes, gates on vdd, keep the unequal input impedances off op and on, where the
+* strobe's common-mode kick would otherwise turn into a differential error.
+xm33 cn inp ptail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 32 um2 for a 3-sigma offset of 4.1 mV
+xm34 cp inn ptail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 32 um2 for a 3-sigma offset of 4.1 mV
+xm37 on vdd cn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ cascode
+xm38 op vdd cp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ cascode
+xm35 on vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ triode load, 0.3 V drop at typical
+xm36 op vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ triode load, 0.3 V drop at typical
+
+* STRONGARM LATCH
+xm1 xa op tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ small, so its kick on op and on stays near 0.15 V
+xm2 xb on tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ small, so its kick on op and on stays near 0.15 V
+xm0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 outa outb xa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4 outb outa xb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm5 outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm6 outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* RESET TO VDD WHILE CLK IS LOW
+xm7 xa clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm8 xb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm9 outa clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm10 outb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* OUTPUT INVERTERS
+* A latch gate loads outa and outb unequally, depending on the state it holds, and that
+* acted as several millivolts of hysteresis. The inverters give both outputs the same load.
+xm23 da outa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm24 da outa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm25 db outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm26 db outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* NOR SET-RESET LATCH
+* da and db are low in reset, which is the hold state of a NOR latch. da rises when inp > inn.
+xm11 sa db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm12 qs qr sa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm13 qs db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm14 qs qr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm15 sb da vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm16 qr qs sb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm17 qr da vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm18 qr qs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* OUTPUT BUFFER
+* The dummy inverter on qs balances the latch load against the buffer on qr.
+xm19 q qr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm20 q qr vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xm21 qd qs vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm22 qd qs vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+
+* WIRING ESTIMATES
+cw_op op vss 2f
+cw_on on vss 2f
+cw_ptail ptail vss 2f
+cw_cp cp vss 1f
+cw_cn cn vss 1f
+cw_tail tail vss 1f
+cw_xa xa vss 1f
+cw_xb xb vss 1f
+cw_outa outa vss 1f
+cw_outb outb vss 1f
+cw_da da vss 1f
+cw_db db vss 1f
+cw_clk clk vss 3f
+cw_q q vss 3f
+.ends

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by hand calculation on concrete cases at the worst
+corner. The table keeps each finding that held, its fix and the run that covers it. The later cases (S1 to
+S3) come from a second reading of the plan and were checked against the first transistor-level circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The clamp amplifier's VGS falls about 1.1 mV/K, so the bitline sits near 0.43 V at -40 C and 0.23 V
+       at 125 C. With process spread and an amplifier bias that scaled with the range, the first window
+       (0.25 to 0.41 V) was missed at both ends, taking either the reference clamp or a cell stack out of
+       saturation.
+     - serious
+     - Integrator of 8 pF (20 mV a count) and vth of 0.70 V, so the cold ceiling is 0.56 V. Floor of
+       0.20 V from the stack's own need. Amplifier bias equal in both ranges. Steering switches drop
+       under 5 mV.
+     - bitline bench at all five corners (doc/design_notes.md), bitline_regulation row, integrator
+       extremes printed by the conv bench
+   * - R2
+     - With no active product the column mirror idles on leakage. The next single product needs the
+       2 pF mirror gate to slew about 0.33 V on 1 uA and reads 0 instead of 2. A zero after sixteen
+       reads 1 from the decaying diode current.
+     - serious
+     - An always-on keep-alive stack on the column bitline, its charge removed during integration by a
+       matched cancel stack. Reset phase of 6 clocks.
+     - conv bench, sums in the order 1 (first after power-up and the write), 16, 0, 15, 8, code_error row
+   * - R3
+     - With the first strobe half a clock into de-integration the code is round(2kg), and the lowest trim
+       that reads 32 leaves g at -1.0 % mean with a 3-sigma edge of -1.96 %, failing about 40 % of
+       20-sample seeds.
+     - serious
+     - First strobe one full clock into de-integration, so the code is floor(2kg) and trim centres g
+       above 1.000.
+     - conv bench codes, gain_error_trimmed row (pending until the model's trim routine is built)
+   * - R4
+     - A NAND latch after the PMOS-input StrongARM is forced to 1 on both outputs about 0.2 ns after the
+       comparator's reset, just when the sequencer samples. Eight products read 34 or 0.
+     - serious
+     - NOR set-reset latch, which holds through the reset. The sequencer samples the latch on the falling
+       clock edge, half a clock after the strobe.
+     - strongarm bench (latch held through the reset phase), conv and pattern benches
+   * - R5
+     - A design 3-sigma of 7.2 % leaves no room for a 20-sample estimate, which reads up to 1.26 times the
+       true spread. At trim 0 the untrimmed mean is -8 % and the row fails outright.
+     - serious
+     - Design 3-sigma at most 6.3 %: cell mirror devices of 5 um² or more, mirror halves of 100 um² or
+       more. The untrimmed row is measured at the trim chosen at typical.
+     - gain bench, 20 fixed-seed samples, gain_error_untrimmed row
+   * - R6
+     - Binary trim legs of a 1.1 um² unit give a 7 to 8 step between -0.4 % and 2.6 %.
+     - moderate
+     - Thermometer legs of 4 units for the two upper trim bits.
+     - mirror bench prints the smallest and largest step
+   * - R7
+     - A loop bandwidth of 0.7 of the clamp's second pole gives 53 degrees at 125 C before extraction adds
+       bitline capacitance.
+     - moderate
+     - Bandwidth at most half of the second pole.
+     - clamp_loop bench, clamp_phase_margin row
+   * - R8
+     - Whole-column decks at five corners and two ranges come to about 290 CPU-minutes.
+     - moderate
+     - Decks start from a settled operating point and save only the nodes they print. CPU time is
+       recorded.
+     - CPU times in doc/design_notes.md
+   * - S1
+     - The clamp's phase margin is asked for on the extracted layout, yet the drawn core was to carry only
+       the bitline row, which is a DC figure. A drawn bitline of 160 fF halves the second pole and leaves
+       about 52 degrees with every row passing. The loop could only be broken at an internal net.
+     - serious
+     - The column clamp's amplifier output (col_amp) and cascode gate (col_cg) are separate pins of
+       column_core, joined at the top level, so the loop can be broken on the drawn core. The core's own
+       configuration will carry a phase-margin row next to its bitline row.
+     - clamp_loop bench (breaks the loop at that join); the core's configuration is pending until the
+       core is drawn
+   * - S2
+     - One trim setting serves both ranges, but threshold mismatch turns into gain error through gm/I,
+       which changes with the range. Trimmed in one range, the other reads about 2.7 % at 3 sigma. A
+       bench that trims afresh in each range hides it.
+     - serious
+     - Trim is found in the fast range and the same setting is applied to the same mismatch sample in
+       the low-power range. The gain bench prints the shift between ranges for each sample.
+     - gain bench (range_shift_pct); the trim bench is pending until the model's trim routine is built
+   * - S3
+     - With floor(2kg) and g between 1.000 and 1.011, one product clears its strobe by 0.44 mV, far below
+       the comparator's 5 mV offset. A small negative offset makes sums 1 to 9 read one count low.
+     - serious
+     - The cancel stack is steered into the integrator for 14 of the 16 integration clocks, which adds a
+       quarter count to every sum. Zero keeps 0.75 count of margin and the trimmed g centres near 1.00.
+     - sequencer timing (can_en), conv bench codes

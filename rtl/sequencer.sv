@@ -1,0 +1,97 @@
+// Dual-slope conversion sequencer and counter of the column read-out.
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic       clk,
+    input  logic       rst_n,     // asynchronous, active low
+    input  logic       start,
+    input  logic       cmp,       // comparator, high while the integrator is above vth
+    output logic       rst_int,
+    output logic       int_en,
+    output logic       can_en,
+    output logic       deint_en,
+    output logic [5:0] code,
+    output logic       done
+);
+
+  localparam logic [3:0] RESET_LOAD = 4'd10;   // 6 clocks to the wrap at 15
+  localparam logic [5:0] LAST_COUNT = 6'd34;
+
+  logic       settling;   // reset phase of a conversion
+  logic [3:0] timer;
+  logic       strobed;    // strobe j = 0 has passed
+  logic       cmp_sampled;
+
+  logic idle;
+  logic timer_end;
+  logic finish;
+
+  assign idle      = rst_int && !settling;
+  assign timer_end = (timer == 4'd15);
+  assign finish    = deint_en && strobed && (!cmp_sampled || code == LAST_COUNT);
+
+  // COMPARATOR SAMPLE
+  // The comparator evaluates while clk is high and its latch holds through the low phase,
+  // so the falling edge gives the logic half a clock to act on the decision.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) cmp_sampled <= 1'b0;
+    else        cmp_sampled <= cmp;
+  end
+
+  // PHASES
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rst_int  <= 1'b1;
+      settling <= 1'b0;
+      int_en   <= 1'b0;
+      can_en   <= 1'b0;
+      deint_en <= 1'b0;
+      done     <= 1'b0;
+      strobed  <= 1'b0;
+      timer    <= 4'd0;
+    end else begin
+      done <= 1'b0;
+
+      if (idle && start) begin
+        settling <= 1'b1;
+        timer    <= RESET_LOAD;
+      end
+
+      if (settling || int_en) timer <= timer + 4'd1;
+
+      if (settling && timer_end) begin
+        settling <= 1'b0;
+        rst_int  <= 1'b0;
+        int_en   <= 1'b1;
+        can_en   <= 1'b1;
+      end
+
+      if (int_en && timer == 4'd13) can_en <= 1'b0;
+
+      if (int_en && timer_end) begin
+        int_en   <= 1'b0;
+        deint_en <= 1'b1;
+      end
+
+      if (deint_en) strobed <= 1'b1;
+
+      if (finish) begin
+        deint_en <= 1'b0;
+        strobed  <= 1'b0;
+        done     <= 1'b1;
+      end
+
+      if (done) rst_int <= 1'b1;
+    end
+  end
+
+  // COUNTER
+  // code counts the strobes that still saw the integrator above vth and holds its value
+  // from done until the next start.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                                  code <= 6'd0;
+    else if (idle && start)                      code <= 6'd0;
+    else if (deint_en && strobed && cmp_sampled) code <= code + 6'd1;
+  end
+
+endmodule
