@@ -13,7 +13,7 @@ conv: whole column, all-ones weights, conversions of 1, 16, 0, 15 and 8 active p
 .param e3 = {(n0 + 3 * slot) * tclk}
 .param e4 = {(n0 + 4 * slot) * tclk}
 .param tstop = {e4 + 44 * tclk}
-.param trimcode = 6
+.param trimcode = 7
 
 * SUPPLY
 * Bench supply with 1 Ohm of wiring and the chip's 200 pF of decoupling at the pin.
@@ -144,8 +144,8 @@ cloaddone done 0 22f
 .ic v(xdut.xcore.xcell8.q)=0 v(xdut.xcore.xcell8.qb)={vdd} v(xdut.xcore.xcell9.q)=0 v(xdut.xcore.xcell9.qb)={vdd} v(xdut.xcore.xcell10.q)=0 v(xdut.xcore.xcell10.qb)={vdd} v(xdut.xcore.xcell11.q)=0 v(xdut.xcore.xcell11.qb)={vdd}
 .ic v(xdut.xcore.xcell12.q)=0 v(xdut.xcore.xcell12.qb)={vdd} v(xdut.xcore.xcell13.q)=0 v(xdut.xcore.xcell13.qb)={vdd} v(xdut.xcore.xcell14.q)=0 v(xdut.xcore.xcell14.qb)={vdd} v(xdut.xcore.xcell15.q)=0 v(xdut.xcore.xcell15.qb)={vdd}
 
-.options klu
-.tran 5n {tstop}
+.options klu method=gear
+.tran 2n {tstop}
 .meas tran vint_max_v max v(xdut.vint) from={e0} to={tstop}
 .meas tran vint_min_v min v(xdut.vint) from={e0} to={tstop}
 

@@ -1,7 +1,7 @@
 drift: column-to-reference current ratio at -40 C and 125 C, trim fixed at the typical setting
 .param nact = 16
 .param rng = {fast}
-.param trimcode = 6
+.param trimcode = 7
 * SUPPLY
 vsup vdd 0 {vdd}
 

@@ -17,8 +17,8 @@ pattern: weight pattern and its complement written through the bit cells, read w
 .param e3 = {e2 + (32 + nwrite) * tclk}
 .param e4 = {e3 + slot * tclk}
 .param e5 = {e4 + slot * tclk}
-.param tstop = {e5 + 36 * tclk}
-.param trimcode = 6
+.param tstop = {e5 + 44 * tclk}
+.param trimcode = 7
 
 * SUPPLY
 * Bench supply with 1 Ohm of wiring and the chip's 200 pF of decoupling at the pin.
@@ -183,8 +183,8 @@ cloaddone done 0 22f
 .ic v(xdut.xcore.xcell8.q)=0 v(xdut.xcore.xcell8.qb)={vdd} v(xdut.xcore.xcell9.q)=0 v(xdut.xcore.xcell9.qb)={vdd} v(xdut.xcore.xcell10.q)=0 v(xdut.xcore.xcell10.qb)={vdd} v(xdut.xcore.xcell11.q)=0 v(xdut.xcore.xcell11.qb)={vdd}
 .ic v(xdut.xcore.xcell12.q)=0 v(xdut.xcore.xcell12.qb)={vdd} v(xdut.xcore.xcell13.q)=0 v(xdut.xcore.xcell13.qb)={vdd} v(xdut.xcore.xcell14.q)=0 v(xdut.xcore.xcell14.qb)={vdd} v(xdut.xcore.xcell15.q)=0 v(xdut.xcore.xcell15.qb)={vdd}
 
-.options klu
-.tran 5n {tstop}
+.options klu method=gear
+.tran 2n {tstop}
 
 .control
 set num_threads=1

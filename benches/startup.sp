@@ -80,7 +80,7 @@ cload4 code4 0 22f
 cload5 code5 0 22f
 cloaddone done 0 22f
 
-.options klu
+.options klu method=gear
 .tran 10n 30u uic
 
 .control

@@ -30,7 +30,7 @@ yosys -q -l "$BUILD/sequencer_synth.log" -p "
 "
 
 # OUTPUT BUFFERS
-python3 "$ROOT/scripts/sequencer_netlist.py" buffer "$WORK/mapped.json" "$WORK/buffered.json"
+"${PYTHON:-/usr/bin/python3}" "$ROOT/scripts/sequencer_netlist.py" buffer "$WORK/mapped.json" "$WORK/buffered.json"
 
 yosys -q -l "$BUILD/sequencer_write.log" -p "
   read_json $WORK/buffered.json
@@ -42,5 +42,5 @@ yosys -q -l "$BUILD/sequencer_write.log" -p "
 "
 
 # SPICE
-python3 "$ROOT/scripts/sequencer_netlist.py" spice "$WORK/final.json" "$CELLS_SPICE" "$BUILD/sequencer.sp"
+"${PYTHON:-/usr/bin/python3}" "$ROOT/scripts/sequencer_netlist.py" spice "$WORK/final.json" "$CELLS_SPICE" "$BUILD/sequencer.sp"
 echo "wrote $BUILD/sequencer.v and $BUILD/sequencer.sp"
