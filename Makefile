@@ -6,7 +6,7 @@ FAST ?= 1
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer unit signoff test conv clean
+.PHONY: all sequencer unit signoff test conv blocks clean
 
 all: sequencer
 
@@ -31,6 +31,14 @@ test: all unit signoff
 # ONE TYPICAL CONVERSION
 conv: all
 	$(SIGNOFF) sim signoff/cim_column.toml conv --corner $(CORNER) --at fast=$(FAST)
+
+# BLOCK BENCHES
+# No row reads these, so signoff run leaves them out. They show each block alone at one corner.
+blocks: all
+	$(SIGNOFF) sim signoff/cim_column.toml strongarm --corner $(CORNER)
+	$(SIGNOFF) sim signoff/cim_column.toml sequencer_tran --corner $(CORNER)
+	$(SIGNOFF) sim signoff/cim_column.toml mirror --corner $(CORNER) --at fast=$(FAST)
+	$(SIGNOFF) sim signoff/cim_column.toml integrator --corner $(CORNER) --at fast=$(FAST)
 
 clean:
 	rm -rf build

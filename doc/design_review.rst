@@ -89,7 +89,9 @@ S3) come from a second reading of the plan and were checked against the first tr
      - serious
      - Trim is found in the fast range and the same setting is applied to the same mismatch sample in
        the low-power range. The gain bench prints the shift between ranges for each sample.
-     - gain bench (range_shift_pct); the trim bench is pending until the model's trim routine is built
+     - gain bench (range_shift_pct): over its 20 samples at typical the shift has a standard deviation of
+       0.33 % and reaches 0.71 % (schematic, `signoff run` at e2b3e88); the trim bench is pending until the
+       model's trim routine is built
    * - S3
      - With floor(2kg) and g between 1.000 and 1.011, one product clears its strobe by 0.44 mV, far below
        the comparator's 5 mV offset. A small negative offset makes sums 1 to 9 read one count low.

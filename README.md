@@ -22,7 +22,32 @@ iref -> replica_bias (range) -> vb -+-> 16 bit cells + keep-alive -> bl -> colum
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (transistor-level SPICE with estimated wire loads, no layout yet),
+from one run of `signoff run signoff/cim_column.toml` at commit e2b3e88. Each is the worst over the five corners
+(tt_27C_1v80, ss_n40C_1v62, ff_125C_1v98, sf_n40C_1v62, fs_125C_1v62) and both ranges unless it says otherwise.
+
+| Figure | Specification | Result | Worst at |
+|---|---|---|---|
+| Bitline deviation from its 8-cell value, 1 to 16 cells | at most 10 mV | 1.10 mV | fs_125C_1v62, fast |
+| Clamp loop phase margin, 1 to 16 cells | at least 55 deg | 67.6 deg | ff_125C_1v98, low power |
+| Code error at 0, 1, 8, 15 and 16 products (trim 7) | at most 1 count | 1 count | ss, sf, ff, fs |
+| Conversion time, full scale, fast | at most 1.2 us | 1.121 us | ss_n40C_1v62 |
+| Conversion time, full scale, low power | at most 4.8 us | 4.481 us | ss_n40C_1v62 |
+| Supply current at full activity, fast (typical) | at most 120 uA | 74.3 uA | tt_27C_1v80 |
+| Supply current at full activity, low power (typical) | at most 35 uA | 28.6 uA | tt_27C_1v80 |
+| Written pattern read as dot products, typical, both ranges | at most 1 count | 0 count | tt_27C_1v80 |
+| Written pattern read as dot products, every corner, fast | at most 1 count | 1 count | ss_n40C_1v62 |
+| Gain error before trim, mean ± 3 sigma of 20 samples (typical) | within ±8 % | -5.6 % to +4.7 % | low power |
+| Gain error after the model's trim | within ±2 % | not built yet | |
+| Model code against the transistors | at most 1 count | not built yet | |
+| Bias loop phase margin | at least 55 deg | 80.1 deg | ff_125C_1v98, low power |
+| Start-up, bias and bitline settled after the supply ramp | at most 10 us | 3.39 us | sf_n40C_1v62, low power |
+| Gain drift from -40 to 125 C at fixed trim (stretch) | within ±1 % | -0.30 % to +0.41 % | sf_n40C_1v62, low power |
+| Sequencer RTL bench failures, reset unknowns (Icarus) | 0 | 0, 0 | |
+| Sequencer routing and slack | 0 violations, no negative slack | not built yet | |
+
+Supply current is measured over the full-scale conversion, sequencer and comparator included. The open items
+and their reasons are listed in `signoff/pending`.
 
 ## Use
 
@@ -35,7 +60,16 @@ make conv
 make test
 ```
 
-`make conv CORNER=ss_n40C_1v62 FAST=0` picks another corner and range.
+`make conv CORNER=ss_n40C_1v62 FAST=0` picks another corner and range. `make blocks` runs the benches of the
+comparator, the synthesised sequencer, the mirror and the integrator alone, which no row reads.
+
+## Run time
+
+The whole sign-off took 34 minutes on 8 cores (2,053 s wall, 244 CPU-minutes) in the run at e2b3e88. The
+whole-column decks dominate: each conv run is five conversions and a 16-row write. Alone at tt_27C_1v80 a conv run took 768 CPU-seconds in
+the fast range and 999 in the low-power range (`signoff sim` at e2b3e88), about 2.4 and 3.2 CPU-minutes a
+conversion. The plan's aim of 2 CPU-minutes a fast conversion is missed. Most of the time goes into the
+synthesised sequencer's transistors at each clock edge.
 
 ## Tools
 

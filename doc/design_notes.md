@@ -3,6 +3,64 @@
 Each entry is a failure met while designing, with its cause and the fix. Figures are from the schematic
 (`signoff sim`, one bench at one corner) unless an entry says otherwise.
 
+## Bitline window (R1)
+
+The bitline bench was run once at each corner in both ranges (`signoff sim signoff/cim_column.toml bitline
+--corner C --at fast=F`, schematic). V_BL stays inside the 0.20 to 0.56 V window everywhere, and moves at most
+1.1 mV from 1 to 16 active cells.
+
+| Corner | V_BL at 1 / 16 cells, fast (mV) | V_BL at 1 / 16 cells, low power (mV) | Worst dvbl (mV) |
+|---|---|---|---|
+| tt_27C_1v80 | 384.2 / 382.9 | 384.8 / 383.8 | 0.82 |
+| ss_n40C_1v62 | 460.8 / 459.7 | 461.4 / 460.4 | 0.71 |
+| ff_125C_1v98 | 283.8 / 282.2 | 284.7 / 283.2 | 1.10 |
+| sf_n40C_1v62 | 410.4 / 409.3 | 411.0 / 410.0 | 0.71 |
+| fs_125C_1v62 | 334.5 / 332.9 | 335.5 / 334.0 | 1.10 |
+
+The conv bench prints the integrator's extremes over its five conversions. At sf_n40C_1v62 they are 0.655 to
+1.307 V in the fast range and 0.666 to 1.309 V in the low-power range (`signoff run
+signoff/cim_column.toml` at e2b3e88, schematic). The top is well under the 1.37 V budget. The bottom dips
+15 mV under the budget's 0.67 V, because the reference keeps running for the clock in which the last strobe is
+sampled. The codes at that corner are still within one count (below).
+
+## Trim setting
+
+The trim pin is fixed at 7 in every whole-column deck. At tt_27C_1v80 in the fast range the conv bench read
+31 for 16 products at trim 6 and 32 at trim 7, so 7 is the lowest setting that reads 32 (schematic, one run
+each). The trim is found in the fast range, and the low-power range uses the same setting.
+
+## Open at the cold corners
+
+- **Mirror input headroom.** The cascode mirror's input PMOS needs a VSG of 1.07 to 1.10 V at 17 uA when cold,
+  so col_cd sits at 0.53 V (sf_n40C_1v62) and 0.57 V (ss_n40C_1v62) against the 0.77 V of the plan. The column
+  cascode then has about 0.12 V across it with a bitline of 0.41 to 0.46 V. The clamp still regulates (bitline
+  bench above), but the margin is small.
+- **Mirror cascode bias.** vcp from replica_bias ranges from vdd - 0.28 V (fs, low power) to vdd - 0.98 V (sf,
+  fast). The mirror bench finds no single vcp that keeps the ratio within 0.2 % from 0.67 to 1.37 V at the
+  output at ss and sf, -40 C, or at fs, 125 C and 1.62 V.
+- **Integrator charge injection.** The injection at the start of integration is 0.24 count at typical and up
+  to 0.34 count cold (integrator bench), against a budget of 0.1 count. It varies by 0.05 to 0.1 count from
+  1 to 16 products, so most of it is an offset that adds to the cancel stack's quarter count.
+
+## Codes at every corner
+
+From `signoff run signoff/cim_column.toml` at e2b3e88 (schematic, trim 7). Codes are in the order of the conv
+bench, for 1, 16, 0, 15 and 8 products, expected 2, 32, 0, 30 and 16.
+
+| Corner | Fast range | Low-power range |
+|---|---|---|
+| tt_27C_1v80 | 2 32 0 30 16 | 2 32 0 30 16 |
+| ss_n40C_1v62 | 3 32 0 30 16 | 2 32 0 30 16 |
+| ff_125C_1v98 | 2 32 0 30 16 | 2 31 0 29 16 |
+| sf_n40C_1v62 | 3 32 0 30 16 | 2 31 0 29 16 |
+| fs_125C_1v62 | 2 31 0 30 16 | 2 31 0 29 15 |
+
+Every code is within one count, as the code_error row asks, but the errors have a pattern. Cold in the fast
+range one product reads 3, so the offset above the quarter count of the cancel stack is larger there (the
+integrator's charge injection grows when cold). In the low-power range at the hot and sf corners full scale
+reads 31, so the gain at the fixed trim falls by up to 1 %. The pattern bench shows the same at sf_n40C_1v62,
+where five of six codes read one high.
+
 ## Column core and bias
 
 - **Latches from `.nodeset`.** With the weights set by `.nodeset` and an `op`, the latches of six or more
@@ -62,6 +120,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   lpflow and probe cells out.
 
 ## Benches
+
+- **Sequencer state lost to the time step.** With trapezoidal integration and a 5 ns largest step, the
+  low-power pattern deck read 10 for 14 products and 9 for 12. The timer register of the synthesised
+  sequencer went from 11 to 14 at one clock edge, so integration ended two clocks early and the cancel stack
+  stayed on. The same conversion with a 1 ns or 2 ns step, or with gear integration, counted correctly. The
+  whole-column decks now use gear integration and a 2 ns largest step.
+- **Time step and CPU time.** A `.tran` step of 0.5 ns caps ngspice's largest step at 0.5 ns, and a
+  five-conversion deck then ran for more than 16 CPU-minutes. Breakpoints of the clock and pin sources set
+  the small steps that the edges need.
 
 - **Parameters in control scripts.** In a `.control` section `>` and `<` are read as redirection, so
   comparisons use gt, lt and le. Deck parameters reach the control script only through `.csparam`.
