@@ -51,24 +51,25 @@ and their reasons are listed in `signoff/pending`.
 
 ## Use
 
-Two commands do everything on a fresh machine with the tools below. The first runs one typical conversion
-sequence (all-ones weights, sums 1, 16, 0, 15 and 8 in the fast range) and prints its codes, conversion time
-and supply current. The second runs the unit tests and the whole sign-off.
+Each command below does the whole set-up on a fresh machine of this kind and then its job. The first runs a
+typical conversion sequence (all-ones weights, sums 1, 16, 0, 15 and 8 in the fast range) and prints its codes,
+conversion time and supply current. The second runs the unit tests and the whole sign-off, as CI does.
 
 ```
-make conv
-make test
+bash scripts/setup.sh && make conv
+bash scripts/setup.sh && make test
 ```
 
-`make conv CORNER=ss_n40C_1v62 FAST=0` picks another corner and range. `make blocks` runs the benches of the
+`scripts/setup.sh` installs the Debian packages that the project uses and checks that the machine's own tools
+and the PDK are there. `make conv CORNER=ss_n40C_1v62 FAST=0` picks another corner and range. `make blocks` runs the benches of the
 comparator, the synthesised sequencer, the mirror and the integrator alone, which no row reads.
 
 ## Run time
 
-The whole sign-off took 34 minutes on 8 cores (2,053 s wall, 244 CPU-minutes) in the run at e2b3e88. The
-whole-column decks dominate: each conv run is five conversions and a 16-row write. Alone at tt_27C_1v80 a conv run took 768 CPU-seconds in
-the fast range and 999 in the low-power range (`signoff sim` at e2b3e88), about 2.4 and 3.2 CPU-minutes a
-conversion. The plan's aim of 2 CPU-minutes a fast conversion is missed. Most of the time goes into the
+The whole sign-off took 34 minutes on 8 cores (2,053 s wall, 244 CPU-minutes) in the run at e2b3e88, and all
+of CI took 33 minutes (1,999 s) on a clean clone of 7efee9c. The whole-column decks dominate. Each conv run is
+five conversions and a 16-row write, and alone at tt_27C_1v80 it took 768 CPU-seconds in the fast range and
+999 in the low-power range (`signoff sim` at e2b3e88), about 2.4 and 3.2 CPU-minutes a conversion. The plan's aim of 2 CPU-minutes a fast conversion is missed. Most of the time goes into the
 synthesised sequencer's transistors at each clock edge.
 
 ## Tools
@@ -76,8 +77,8 @@ synthesised sequencer's transistors at each clock edge.
 The project needs ngspice, Yosys, Icarus Verilog, Python 3 with pytest, the SKY130 PDK under `$PDK_ROOT`, and
 `signoff`, the sign-off command of this design flow. `signoff run` judges every row of the specification at
 every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
-on the pending list (`signoff/pending`), which says why each item is open. `.ci/run` installs the Debian
-packages that it uses and then calls `make test`.
+on the pending list (`signoff/pending`), which says why each item is open. `.ci/run` runs the second command
+above.
 
 ## Layout of the repository
 
