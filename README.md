@@ -67,7 +67,7 @@ comparator, the synthesised sequencer, the mirror and the integrator alone, whic
 ## Run time
 
 The whole sign-off took 34 minutes on 8 cores (2,053 s wall, 244 CPU-minutes) in the run at e2b3e88, and all
-of CI took 33 minutes (1,999 s) on a clean clone of 7efee9c. The whole-column decks dominate. Each conv run is
+of CI took 28 minutes (1,698 s) on a clean clone of 5c3e0cb. The whole-column decks dominate. Each conv run is
 five conversions and a 16-row write, and alone at tt_27C_1v80 it took 768 CPU-seconds in the fast range and
 999 in the low-power range (`signoff sim` at e2b3e88), about 2.4 and 3.2 CPU-minutes a conversion. The plan's
 aim of 2 CPU-minutes a fast conversion is missed. Most of the time goes into the synthesised sequencer's
