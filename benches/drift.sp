@@ -1,7 +1,6 @@
 drift: column-to-reference current ratio at -40 C and 125 C, trim fixed at the typical setting
 .param nact = 16
 .param rng = {fast}
-.param trimcode = 7
 .include $ROOT/benches/ratio_fixture.sp
 .control
 set num_threads=1

@@ -1,7 +1,6 @@
 gain: column-to-reference current ratio at 16 active cells, trim fixed at the typical setting
 .param nact = 16
 .param rng = {fast}
-.param trimcode = 7
 .csparam range_first = {fast}
 .include $ROOT/benches/ratio_fixture.sp
 .control

@@ -18,7 +18,6 @@ pattern: weight pattern and its complement written through the bit cells, read w
 .param e4 = {e3 + slot * tclk}
 .param e5 = {e4 + slot * tclk}
 .param tstop = {e5 + 44 * tclk}
-.param trimcode = 7
 
 * SUPPLY
 * Bench supply with 1 Ohm of wiring and the chip's 200 pF of decoupling at the pin.
@@ -51,14 +50,7 @@ vstart start_source 0 pwl(0 0
 rstart start_source start 1k
 vrange range_source 0 {fast * vdd}
 rrange range_source range 1k
-vtrim0 trim0_source 0 {vdd * (trimcode - 2 * floor(trimcode / 2))}
-vtrim1 trim1_source 0 {vdd * (floor(trimcode / 2) - 2 * floor(trimcode / 4))}
-vtrim2 trim2_source 0 {vdd * (floor(trimcode / 4) - 2 * floor(trimcode / 8))}
-vtrim3 trim3_source 0 {vdd * floor(trimcode / 8)}
-rtrim0 trim0_source trim0 1k
-rtrim1 trim1_source trim1 1k
-rtrim2 trim2_source trim2 1k
-rtrim3 trim3_source trim3 1k
+.include $ROOT/benches/trim_pins.sp
 
 * ACTIVATIONS
 * Lower half act0-7 in conversions 1, 2, 4, 5; upper half act8-15 in conversions 1, 3, 4, 6.

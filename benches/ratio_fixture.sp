@@ -75,14 +75,7 @@ rwblb wbl_source wblb 1k
 
 * MIRROR
 xmirror col_cd col_out vcp trim0 trim1 trim2 trim3 vdd 0 cascode_mirror
-vtrim0 trim0_source 0 {vdd * (trimcode - 2 * floor(trimcode / 2))}
-vtrim1 trim1_source 0 {vdd * (floor(trimcode / 2) - 2 * floor(trimcode / 4))}
-vtrim2 trim2_source 0 {vdd * (floor(trimcode / 4) - 2 * floor(trimcode / 8))}
-vtrim3 trim3_source 0 {vdd * floor(trimcode / 8)}
-rtrim0 trim0_source trim0 1k
-rtrim1 trim1_source trim1 1k
-rtrim2 trim2_source trim2 1k
-rtrim3 trim3_source trim3 1k
+.include $ROOT/benches/trim_pins.sp
 
 * INTEGRATOR LEVEL
 * The integrator holds the mirror output and the reference drain near mid-range (1.0 V) through its
