@@ -108,48 +108,11 @@ cinject_ref inject_ref ref_cg_rep 1
 vinject_ref inject_ref 0 dc 0 ac 0
 
 * ACTIVATIONS
-vact act_src 0 0
-ract0 act_src act0 1k
-ract1 act_src act1 1k
-ract2 act_src act2 1k
-ract3 act_src act3 1k
-ract4 act_src act4 1k
-ract5 act_src act5 1k
-ract6 act_src act6 1k
-ract7 act_src act7 1k
-ract8 act_src act8 1k
-ract9 act_src act9 1k
-ract10 act_src act10 1k
-ract11 act_src act11 1k
-ract12 act_src act12 1k
-ract13 act_src act13 1k
-ract14 act_src act14 1k
-ract15 act_src act15 1k
+* all low
+.param nact = 0
+.include $ROOT/benches/activations.sp
 
-* WRITE OF ONES
-* Held on through the operating point, with nodesets, as in the clamp loop bench
-vwl wl_src 0 {vdd}
-rwl0 wl_src wl0 1k
-rwl1 wl_src wl1 1k
-rwl2 wl_src wl2 1k
-rwl3 wl_src wl3 1k
-rwl4 wl_src wl4 1k
-rwl5 wl_src wl5 1k
-rwl6 wl_src wl6 1k
-rwl7 wl_src wl7 1k
-rwl8 wl_src wl8 1k
-rwl9 wl_src wl9 1k
-rwl10 wl_src wl10 1k
-rwl11 wl_src wl11 1k
-rwl12 wl_src wl12 1k
-rwl13 wl_src wl13 1k
-rwl14 wl_src wl14 1k
-rwl15 wl_src wl15 1k
-vwbl wbl_src 0 {vdd}
-vwblb wblb_src 0 0
-rwbl wbl_src wbl 1k
-rwblb wblb_src wblb 1k
-.nodeset v(xcore.xcell0.q)={vdd} v(xcore.xcell0.qb)=0 v(xcore.xcell1.q)={vdd} v(xcore.xcell1.qb)=0 v(xcore.xcell2.q)={vdd} v(xcore.xcell2.qb)=0 v(xcore.xcell3.q)={vdd} v(xcore.xcell3.qb)=0 v(xcore.xcell4.q)={vdd} v(xcore.xcell4.qb)=0 v(xcore.xcell5.q)={vdd} v(xcore.xcell5.qb)=0 v(xcore.xcell6.q)={vdd} v(xcore.xcell6.qb)=0 v(xcore.xcell7.q)={vdd} v(xcore.xcell7.qb)=0 v(xcore.xcell8.q)={vdd} v(xcore.xcell8.qb)=0 v(xcore.xcell9.q)={vdd} v(xcore.xcell9.qb)=0 v(xcore.xcell10.q)={vdd} v(xcore.xcell10.qb)=0 v(xcore.xcell11.q)={vdd} v(xcore.xcell11.qb)=0 v(xcore.xcell12.q)={vdd} v(xcore.xcell12.qb)=0 v(xcore.xcell13.q)={vdd} v(xcore.xcell13.qb)=0 v(xcore.xcell14.q)={vdd} v(xcore.xcell14.qb)=0 v(xcore.xcell15.q)={vdd} v(xcore.xcell15.qb)=0
+.include $ROOT/benches/write_ones.sp
 
 * COLUMN MIRROR
 xmirror col_cd col_out vcp trim0 trim1 trim2 trim3 vdd_load 0 cascode_mirror

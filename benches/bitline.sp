@@ -29,61 +29,9 @@ xcore col_cd col_amp col_amp ref_cd can_cd vb vb vbp vcn
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wbl wblb vdd_core 0 column_core
 
-* ACTIVATIONS
-vact0 act0_src 0 {(nact > 0) ? vdd : 0}
-ract0 act0_src act0 1k
-vact1 act1_src 0 {(nact > 1) ? vdd : 0}
-ract1 act1_src act1 1k
-vact2 act2_src 0 {(nact > 2) ? vdd : 0}
-ract2 act2_src act2 1k
-vact3 act3_src 0 {(nact > 3) ? vdd : 0}
-ract3 act3_src act3 1k
-vact4 act4_src 0 {(nact > 4) ? vdd : 0}
-ract4 act4_src act4 1k
-vact5 act5_src 0 {(nact > 5) ? vdd : 0}
-ract5 act5_src act5 1k
-vact6 act6_src 0 {(nact > 6) ? vdd : 0}
-ract6 act6_src act6 1k
-vact7 act7_src 0 {(nact > 7) ? vdd : 0}
-ract7 act7_src act7 1k
-vact8 act8_src 0 {(nact > 8) ? vdd : 0}
-ract8 act8_src act8 1k
-vact9 act9_src 0 {(nact > 9) ? vdd : 0}
-ract9 act9_src act9 1k
-vact10 act10_src 0 {(nact > 10) ? vdd : 0}
-ract10 act10_src act10 1k
-vact11 act11_src 0 {(nact > 11) ? vdd : 0}
-ract11 act11_src act11 1k
-vact12 act12_src 0 {(nact > 12) ? vdd : 0}
-ract12 act12_src act12 1k
-vact13 act13_src 0 {(nact > 13) ? vdd : 0}
-ract13 act13_src act13 1k
-vact14 act14_src 0 {(nact > 14) ? vdd : 0}
-ract14 act14_src act14 1k
-vact15 act15_src 0 {(nact > 15) ? vdd : 0}
-ract15 act15_src act15 1k
+.include $ROOT/benches/activations.sp
 
-* WRITE PORT IDLE
-vwl wl_src 0 0
-rwl0 wl_src wl0 1k
-rwl1 wl_src wl1 1k
-rwl2 wl_src wl2 1k
-rwl3 wl_src wl3 1k
-rwl4 wl_src wl4 1k
-rwl5 wl_src wl5 1k
-rwl6 wl_src wl6 1k
-rwl7 wl_src wl7 1k
-rwl8 wl_src wl8 1k
-rwl9 wl_src wl9 1k
-rwl10 wl_src wl10 1k
-rwl11 wl_src wl11 1k
-rwl12 wl_src wl12 1k
-rwl13 wl_src wl13 1k
-rwl14 wl_src wl14 1k
-rwl15 wl_src wl15 1k
-vwbl wbl_src 0 {vdd}
-rwbl wbl_src wbl 1k
-rwblb wbl_src wblb 1k
+.include $ROOT/benches/write_idle.sp
 
 * COLUMN MIRROR
 * Trim at zero. The output goes into the integrator, held at mid-range.
@@ -107,10 +55,7 @@ cw_vbp vbp 0 30f
 cw_vcp vcp 0 20f
 cw_col_out col_out 0 20f
 
-* LATCH STATES
-* Every count of active cells is a short transient from an operating point with these held, so the
-* latches start written and are checked at the end.
-.ic v(xcore.xcell0.q)={vdd} v(xcore.xcell0.qb)=0 v(xcore.xcell1.q)={vdd} v(xcore.xcell1.qb)=0 v(xcore.xcell2.q)={vdd} v(xcore.xcell2.qb)=0 v(xcore.xcell3.q)={vdd} v(xcore.xcell3.qb)=0 v(xcore.xcell4.q)={vdd} v(xcore.xcell4.qb)=0 v(xcore.xcell5.q)={vdd} v(xcore.xcell5.qb)=0 v(xcore.xcell6.q)={vdd} v(xcore.xcell6.qb)=0 v(xcore.xcell7.q)={vdd} v(xcore.xcell7.qb)=0 v(xcore.xcell8.q)={vdd} v(xcore.xcell8.qb)=0 v(xcore.xcell9.q)={vdd} v(xcore.xcell9.qb)=0 v(xcore.xcell10.q)={vdd} v(xcore.xcell10.qb)=0 v(xcore.xcell11.q)={vdd} v(xcore.xcell11.qb)=0 v(xcore.xcell12.q)={vdd} v(xcore.xcell12.qb)=0 v(xcore.xcell13.q)={vdd} v(xcore.xcell13.qb)=0 v(xcore.xcell14.q)={vdd} v(xcore.xcell14.qb)=0 v(xcore.xcell15.q)={vdd} v(xcore.xcell15.qb)=0
+.include $ROOT/benches/latch_ones.sp
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-clamp loop gain of the column core, 1 to 16 active cells
+clamp loop gain of the column core, 0 to 16 active cells
 
 * Analog pins and their drivers:
 *   iref  1.0 uA drawn out of the pin, 100 MOhm and 1 pF of source impedance
@@ -36,66 +36,9 @@ lbreak col_amp col_cg 1g
 cinject inject col_cg 1
 vinject inject 0 dc 0 ac 1
 
-* ACTIVATIONS
-vact0 act0_src 0 {(nact > 0) ? vdd : 0}
-ract0 act0_src act0 1k
-vact1 act1_src 0 {(nact > 1) ? vdd : 0}
-ract1 act1_src act1 1k
-vact2 act2_src 0 {(nact > 2) ? vdd : 0}
-ract2 act2_src act2 1k
-vact3 act3_src 0 {(nact > 3) ? vdd : 0}
-ract3 act3_src act3 1k
-vact4 act4_src 0 {(nact > 4) ? vdd : 0}
-ract4 act4_src act4 1k
-vact5 act5_src 0 {(nact > 5) ? vdd : 0}
-ract5 act5_src act5 1k
-vact6 act6_src 0 {(nact > 6) ? vdd : 0}
-ract6 act6_src act6 1k
-vact7 act7_src 0 {(nact > 7) ? vdd : 0}
-ract7 act7_src act7 1k
-vact8 act8_src 0 {(nact > 8) ? vdd : 0}
-ract8 act8_src act8 1k
-vact9 act9_src 0 {(nact > 9) ? vdd : 0}
-ract9 act9_src act9 1k
-vact10 act10_src 0 {(nact > 10) ? vdd : 0}
-ract10 act10_src act10 1k
-vact11 act11_src 0 {(nact > 11) ? vdd : 0}
-ract11 act11_src act11 1k
-vact12 act12_src 0 {(nact > 12) ? vdd : 0}
-ract12 act12_src act12 1k
-vact13 act13_src 0 {(nact > 13) ? vdd : 0}
-ract13 act13_src act13 1k
-vact14 act14_src 0 {(nact > 14) ? vdd : 0}
-ract14 act14_src act14 1k
-vact15 act15_src 0 {(nact > 15) ? vdd : 0}
-ract15 act15_src act15 1k
+.include $ROOT/benches/activations.sp
 
-* WRITE OF ONES
-* Held on through the operating point, because an AC analysis can take no latch state from .ic.
-* The nodesets keep the solver away from a false solution in which all 16 cells fight the shared
-* 1 kOhm write lines and pull them down together.
-vwl wl_src 0 {vdd}
-rwl0 wl_src wl0 1k
-rwl1 wl_src wl1 1k
-rwl2 wl_src wl2 1k
-rwl3 wl_src wl3 1k
-rwl4 wl_src wl4 1k
-rwl5 wl_src wl5 1k
-rwl6 wl_src wl6 1k
-rwl7 wl_src wl7 1k
-rwl8 wl_src wl8 1k
-rwl9 wl_src wl9 1k
-rwl10 wl_src wl10 1k
-rwl11 wl_src wl11 1k
-rwl12 wl_src wl12 1k
-rwl13 wl_src wl13 1k
-rwl14 wl_src wl14 1k
-rwl15 wl_src wl15 1k
-vwbl wbl_src 0 {vdd}
-vwblb wblb_src 0 0
-rwbl wbl_src wbl 1k
-rwblb wblb_src wblb 1k
-.nodeset v(xcore.xcell0.q)={vdd} v(xcore.xcell0.qb)=0 v(xcore.xcell1.q)={vdd} v(xcore.xcell1.qb)=0 v(xcore.xcell2.q)={vdd} v(xcore.xcell2.qb)=0 v(xcore.xcell3.q)={vdd} v(xcore.xcell3.qb)=0 v(xcore.xcell4.q)={vdd} v(xcore.xcell4.qb)=0 v(xcore.xcell5.q)={vdd} v(xcore.xcell5.qb)=0 v(xcore.xcell6.q)={vdd} v(xcore.xcell6.qb)=0 v(xcore.xcell7.q)={vdd} v(xcore.xcell7.qb)=0 v(xcore.xcell8.q)={vdd} v(xcore.xcell8.qb)=0 v(xcore.xcell9.q)={vdd} v(xcore.xcell9.qb)=0 v(xcore.xcell10.q)={vdd} v(xcore.xcell10.qb)=0 v(xcore.xcell11.q)={vdd} v(xcore.xcell11.qb)=0 v(xcore.xcell12.q)={vdd} v(xcore.xcell12.qb)=0 v(xcore.xcell13.q)={vdd} v(xcore.xcell13.qb)=0 v(xcore.xcell14.q)={vdd} v(xcore.xcell14.qb)=0 v(xcore.xcell15.q)={vdd} v(xcore.xcell15.qb)=0
+.include $ROOT/benches/write_ones.sp
 
 * COLUMN MIRROR
 xmirror col_cd col_out vcp trim0 trim1 trim2 trim3 vdd_load 0 cascode_mirror
@@ -122,7 +65,7 @@ save v(vdd_core) v(col_amp) v(col_cg) v(xcore.xcell0.q) v(xcore.xcell1.q) v(xcor
 let pm = vector(17)
 let ugf = vector(17)
 let bad = 0
-let k = 1
+let k = 0
 while k <= 16
   alterparam nact = $&k
   reset
@@ -148,6 +91,11 @@ while k <= 16
   end
   let k = k + 1
 end
+* zero products, only the keep-alive stack on the bitline
+let p = pm[0]
+let u = ugf[0]
+echo "pm0_deg = $&p"
+echo "ugf0_mhz = $&u"
 let k = 1
 while k <= 16
   let p = pm[k]

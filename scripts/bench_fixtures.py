@@ -1,0 +1,51 @@
+"""Types out the bench includes that drive the column's sixteen rows."""
+
+import pathlib
+
+ROWS = 16
+BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
+NOTE = "* Typed out by scripts/bench_fixtures.py; edit that script, not this file.\n"
+
+
+def latch(prefix, weight):
+    """Latch node settings of every cell, four cells a line."""
+    high, low = ("{vdd}", "0") if weight else ("0", "{vdd}")
+    lines = []
+    for first in range(0, ROWS, 4):
+        cells = range(first, first + 4)
+        lines.append(" ".join(f"v({prefix}xcell{row}.q)={high} v({prefix}xcell{row}.qb)={low}" for row in cells))
+    return lines
+
+
+def wordlines():
+    return [f"rwl{row} wl_source wl{row} 1k" for row in range(ROWS)]
+
+
+FILES = {
+    "latch_ones.sp": ["* LATCH STATES", "* All weights 1, held by the operating point that starts each short transient"]
+    + [".ic " + line for line in latch("xcore.", 1)],
+    "latch_zeros.sp": ["* LATCH STATES", "* Every weight starts at 0, so the write is what sets the pattern."]
+    + [".ic " + line for line in latch("xdut.xcore.", 0)],
+    "activations.sp": ["* ACTIVATIONS", "* The first nact activations are high, each behind 1 kOhm."]
+    + [f"vact{row} act{row}_source 0 {{(nact > {row}) ? vdd : 0}}\nract{row} act{row}_source act{row} 1k" for row in range(ROWS)],
+    "write_idle.sp": ["* WRITE PORT IDLE", "vwl wl_source 0 0"] + wordlines()
+    + ["vwbl wbl_source 0 {vdd}", "rwbl wbl_source wbl 1k", "rwblb wbl_source wblb 1k"],
+    "write_ones.sp": [
+        "* WRITE OF ONES",
+        "* Held on through the operating point, because an AC analysis can take no latch state from .ic.",
+        "* The nodesets keep the solver away from a false solution in which all 16 cells fight the shared",
+        "* 1 kOhm write lines and pull them down together.",
+        "vwl wl_source 0 {vdd}",
+    ] + wordlines()
+    + ["vwbl wbl_source 0 {vdd}", "vwblb wblb_source 0 0", "rwbl wbl_source wbl 1k", "rwblb wblb_source wblb 1k"]
+    + [".nodeset " + line for line in latch("xcore.", 1)],
+}
+
+
+def main():
+    for name, lines in FILES.items():
+        (BENCHES / name).write_text(NOTE + "\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
