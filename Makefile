@@ -6,15 +6,27 @@ FAST ?= 1
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer unit signoff test conv blocks clean
+.PHONY: all sequencer layout unit signoff test conv blocks clean
 
-all: sequencer
+all: sequencer layout
 
 # SEQUENCER
 sequencer: build/sequencer.sp
 
 build/sequencer.sp: rtl/sequencer.sv scripts/synth_sequencer.sh
 	bash scripts/synth_sequencer.sh
+
+# LAYOUT
+# Magic exits 0 after a failed Tcl command, so the GDS is removed first and must be there at the end.
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/column_core.gds
+
+build/column_core.gds: layout/column_core.tcl
+	mkdir -p build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/column_core.tcl < /dev/null > build/layout.log 2>&1
+	test -s $@
 
 # TESTS
 unit:

@@ -13,6 +13,6 @@ xaccess_qb wblb wl qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * READ STACK
 xstack bl act q vb vss read_stack
 
-* WIRING ESTIMATES
-cw_q q vss 0.3f  $ latch to weight switch
+* WIRING
+* Drawn within column_core; its extraction supplies the wire loads.
 .ends bitcell

@@ -54,12 +54,6 @@ xclamp_ref rbl ref_cd ref_amp ref_amp vbp vdd vss clamp
 xcancel cbl vdd vdd vb vss read_stack
 xcascode_cancel can_cd vcn cbl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as the clamp cascode, so vcn puts cbl near the bitline
 
-* WIRING ESTIMATES
-cw_bl bl vss 30f  $ 16 cells at a few um pitch
-cw_bbl bbl vss 12f
-cw_rbl rbl vss 12f
-cw_cbl cbl vss 2f
-cw_vb vb vss 40f  $ gate line along the whole core
-cw_wbl wbl vss 25f
-cw_wblb wblb vss 25f
+* WIRING
+* Drawn in layout/column_core.tcl; its extraction supplies the wire loads.
 .ends column_core
