@@ -1,4 +1,6 @@
 bitline regulation of the drawn column core, 1 to 16 active cells
+.include $ROOT/circuits/replica_bias.sp
+.include $ROOT/circuits/cascode_mirror.sp
 
 * Analog pins and their drivers:
 *   iref  1.0 uA drawn out of the pin, 100 MOhm and 1 pF of source impedance
