@@ -135,3 +135,102 @@ where five of six codes read one high.
 - **Post scripts.** signoff runs a post command through bash, so node names in its arguments are quoted.
 - **Temperature inside a deck.** `option temp` before `reset` is lost, because reset reloads the corner's
   `.temp`. The drift bench sets it after each reset.
+
+## Drawn column core
+
+column_core is drawn by layout/column_core.tcl (`make layout`, which writes build/column_core.gds). Every
+device comes from the kit's generators without guard rings, in one cell per device type, and is placed by
+instance.
+
+- One row of 36 slices at a 4.8 um pitch, 172.8 × 38.1 um in all (6576 um²). From left to right: dummy
+  mirror, bias 0 to 3, reference 0 to 3, keep-alive, cells 0 to 15, cancel, reference 4 to 7, bias 4 to 7,
+  dummy mirror. Bias and reference stacks therefore share the centroid of the 16 cells.
+- Each slice holds its mirror device (2.5/3.2, gate contact on top) at the bottom, the weight and activation
+  switches above it, and in a cell slice the 6T latch above those. Every mirror is the same cell in the same
+  orientation. The dummies have gate, source and drain on vss, so LVS drops them.
+- vb is a single metal1 line over the gate contacts of all 34 mirrors. A substrate tap rail on metal1 runs
+  under the whole row and carries vss.
+- The bitline is one metal2 line from the keep-alive to cell 15 (77 um) with one metal2 drop of 9 um to the
+  column clamp. rbl and bbl run the whole row on metal3, above the bitline.
+- The three clamps sit side by side under the cells (column, reference, bias), each with its 10 × 10 um MIM
+  below it. col_amp and col_cg are separate ports; the reference and bias clamps tie the cascode gate to the
+  amplifier output inside the core.
+- The cascodes (8/0.5) and the clamp amplifiers (14/1) are drawn as two fingers, so the extracted netlist
+  holds two devices of half the width where the schematic has one.
+- Labels in the top cell name bl, rbl, bbl, and q and qb of each cell (xcell0_q, xcell0_qb and so on), so a
+  deck can probe them even when LVS fails.
+
+### Extracted wiring
+
+Wire capacitance from `signoff extract signoff/column_core.toml column_core` at 8b27635 (Magic, capacitance
+only; coupling is counted on both nets, device junctions and gates are in the devices):
+
+| Net | Wiring (fF) | Schematic estimate (fF) |
+|---|---|---|
+| bl | 20.9 | 30 |
+| rbl | 31.0 | 12 |
+| bbl | 34.1 | 12 |
+| cbl | 2.4 | 2 |
+| vb | 65.3 | 40 |
+| wbl / wblb | 24.5 / 25.3 | 25 / 25 |
+
+The core's total wiring is 375.6 fF (column_core.wiring_fF). rbl and bbl are heavier than estimated because
+they span the row to reach both halves of the split stacks.
+
+### Sign-off
+
+`signoff run signoff/column_core.toml` at 8b27635 ended in SIGNOFF PASS: no DRC error in the KLayout deck or
+Magic's full rules, LVS match, and the planted fault caught by lvs. The core_bitline bench (extracted core,
+mirror and replica bias as schematic) gave these worst deviations from the 8-cell level over 1 to 16 cells:
+
+| Corner | Fast range (mV) | Low-power range (mV) | V_BL at 1 / 16 cells, fast (mV) |
+|---|---|---|---|
+| tt_27C_1v80 | 0.82 | 0.75 | 384.6 / 383.4 |
+| ss_n40C_1v62 | 0.73 | 0.63 | 461.5 / 460.4 |
+| ff_125C_1v98 | 1.10 | 1.04 | 283.9 / 282.3 |
+| sf_n40C_1v62 | 0.72 | 0.64 | 410.5 / 409.4 |
+| fs_125C_1v62 | 1.10 | 1.02 | 335.4 / 333.8 |
+
+The specification's limit is 10 mV; the schematic gave 1.10 mV at worst.
+
+### Clamp loop on the extracted core
+
+The clamp_loop bench was run once at each corner in both ranges on the extracted core (`signoff sim
+signoff/cim_column.toml clamp_loop --corner C --at fast=F`, with column_core's layout key added to
+cim_column.toml, the clamp_loop deck of 3ca4304 with the extracted probe names, and the layout of 8b27635).
+Phase margin in degrees, at zero products and the worst over 1 to 16:
+
+| Corner | Low power, 0 / 1 to 16 | Fast, 0 / 1 to 16 |
+|---|---|---|
+| tt_27C_1v80 | 62.5 / 71.0 | 78.1 / 81.7 |
+| ss_n40C_1v62 | 64.0 / 72.1 | 78.8 / 82.3 |
+| ff_125C_1v98 | 61.4 / 70.0 | 77.2 / 81.1 |
+| sf_n40C_1v62 | 62.3 / 70.7 | 77.6 / 81.4 |
+| fs_125C_1v62 | 63.3 / 71.7 | 78.6 / 82.1 |
+
+The schematic with its 30 fF bitline estimate gave 58.1 and 67.6 at ff_125C_1v98 in the low-power range. The
+drawn bitline is lighter, so both margins gain about 3 degrees.
+
+### Failures met
+
+- **Device origin.** The generators centre the bounding box, not the channel, so a device with its gate
+  contact on one side only sits 0.155 um (minimum nfet) off the point it was meant for. This gave 2,400
+  metal1 spacing errors. Each device cell now records its channel centre, and instances are placed by it.
+- **Stale cells.** Magic reads a cell from disk when a .mag of that name exists, and a second run drew new
+  devices over the old ones ("Can't place a cell on an exact copy of itself"). The script now deletes its own
+  cells' .mag files first.
+- **Units while drawing.** With `units microns` set, the two-finger cascode came out with overlapping fingers
+  and broken contacts. The generators now run under internal units, and microns are used only to read the
+  channel's box.
+- **Cancel cascode.** Drawn first at the left of the cancel slice, it overlapped the last cell's write device
+  and sat inside the latch well (diff/tap.9). It moved 1.5 um right, with the slice's vdd riser beside it.
+- **Latch well.** The pfet generator draws its own well 0.71 um below the channel, which left a notch under
+  the shared well (nwell.2a, hvi.5). The shared well now starts below it.
+- **MIM spacing.** The via stack from the clamp amplifier to the MIM top plate was 1.0 um from the capacitor
+  (capm.11 asks 1.34 um to unrelated metal3). It moved up.
+- **Tap contact.** The clamp load's well tap had 0.07 um of li1 around its contact (li.5 asks 0.08 in one
+  direction). The li1 was widened.
+- **Bench neighbours.** With replica_bias and cascode_mirror listed as schematic cells, the analog run failed
+  core_bitline_regulation because those cells have no layout. The deck now includes them from circuits/.
+- **Parallel runs.** `signoff run` starts every corner's ngspice at once. We run it under `taskset -c` with
+  two CPUs.
