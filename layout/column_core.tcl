@@ -163,8 +163,8 @@ proc dummy_slice {x} {
     via1 [expr {$x + 1.2}] 0.8
 }
 
-# One read stack: mirror, weight switch and activation switch. Returns nothing; the activation
-# drain is left on metal2 at the slice's right edge for the caller to carry to its line.
+# One read stack: mirror, weight switch and activation switch. The activation drain rises on metal2
+# to the height top, where its line runs.
 proc stack {x top} {
     global y_mirror y_switch
     mirror $x
@@ -275,7 +275,6 @@ proc cell_slice {x index} {
 
 # Cancel slice: a replica stack whose drain goes to the cancel cascode above it
 proc cancel_slice {x} {
-    global y_switch
     replica_slice $x 11.2 5.3
     set c [expr {$x + 4.0}]
     place ncascode $c 12.0
@@ -290,7 +289,6 @@ proc cancel_slice {x} {
 }
 
 # PLACE THE SLICES
-set first_cell -1
 for {set s 0} {$s <= $last} {incr s} {
     set x [expr {$s * $pitch}]
     set kind [lindex [lindex $slices $s] 0]
