@@ -179,9 +179,10 @@ they span the row to reach both halves of the split stacks.
 
 ### Sign-off
 
-`signoff run signoff/column_core.toml` at 8b27635 ended in SIGNOFF PASS: no DRC error in the KLayout deck or
-Magic's full rules, LVS match, and the planted fault caught by lvs. The core_bitline bench (extracted core,
-mirror and replica bias as schematic) gave these worst deviations from the 8-cell level over 1 to 16 cells:
+`signoff run signoff/column_core.toml` ended in SIGNOFF PASS at 8b27635, and again at f619798 with the same
+figures: no DRC error in the KLayout deck or Magic's full rules, LVS match, and the planted fault caught by
+lvs. The core_bitline bench (extracted core, mirror and replica bias as schematic) gave these worst deviations
+from the 8-cell level over 1 to 16 cells:
 
 | Corner | Fast range (mV) | Low-power range (mV) | V_BL at 1 / 16 cells, fast (mV) |
 |---|---|---|---|
