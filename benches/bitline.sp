@@ -1,4 +1,6 @@
 bitline regulation of the column core, 1 to 16 active cells
+.include $ROOT/circuits/replica_bias.sp
+.include $ROOT/circuits/cascode_mirror.sp
 
 * Analog pins and their drivers:
 *   iref  1.0 uA drawn out of the pin, 100 MOhm and 1 pF of source impedance
@@ -60,7 +62,7 @@ cw_col_out col_out 0 20f
 .control
 set num_threads=1
 save v(vdd_core) v(xcore.bl)
-save v(xcore.xcell0.q) v(xcore.xcell1.q) v(xcore.xcell2.q) v(xcore.xcell3.q) v(xcore.xcell4.q) v(xcore.xcell5.q) v(xcore.xcell6.q) v(xcore.xcell7.q) v(xcore.xcell8.q) v(xcore.xcell9.q) v(xcore.xcell10.q) v(xcore.xcell11.q) v(xcore.xcell12.q) v(xcore.xcell13.q) v(xcore.xcell14.q) v(xcore.xcell15.q)
+save v(xcore.xcell0_q) v(xcore.xcell1_q) v(xcore.xcell2_q) v(xcore.xcell3_q) v(xcore.xcell4_q) v(xcore.xcell5_q) v(xcore.xcell6_q) v(xcore.xcell7_q) v(xcore.xcell8_q) v(xcore.xcell9_q) v(xcore.xcell10_q) v(xcore.xcell11_q) v(xcore.xcell12_q) v(xcore.xcell13_q) v(xcore.xcell14_q) v(xcore.xcell15_q)
 let vbl = vector(17)
 let bad = 0
 let k = 1
@@ -70,7 +72,7 @@ while k <= 16
   tran 5n 1u
   let last = length(time) - 1
   let vdd_now = v(vdd_core)[last]
-  let ones = (v(xcore.xcell0.q)[last] gt 0.5*vdd_now) + (v(xcore.xcell1.q)[last] gt 0.5*vdd_now) + (v(xcore.xcell2.q)[last] gt 0.5*vdd_now) + (v(xcore.xcell3.q)[last] gt 0.5*vdd_now) + (v(xcore.xcell4.q)[last] gt 0.5*vdd_now) + (v(xcore.xcell5.q)[last] gt 0.5*vdd_now) + (v(xcore.xcell6.q)[last] gt 0.5*vdd_now) + (v(xcore.xcell7.q)[last] gt 0.5*vdd_now) + (v(xcore.xcell8.q)[last] gt 0.5*vdd_now) + (v(xcore.xcell9.q)[last] gt 0.5*vdd_now) + (v(xcore.xcell10.q)[last] gt 0.5*vdd_now) + (v(xcore.xcell11.q)[last] gt 0.5*vdd_now) + (v(xcore.xcell12.q)[last] gt 0.5*vdd_now) + (v(xcore.xcell13.q)[last] gt 0.5*vdd_now) + (v(xcore.xcell14.q)[last] gt 0.5*vdd_now) + (v(xcore.xcell15.q)[last] gt 0.5*vdd_now)
+  let ones = (v(xcore.xcell0_q)[last] gt 0.5*vdd_now) + (v(xcore.xcell1_q)[last] gt 0.5*vdd_now) + (v(xcore.xcell2_q)[last] gt 0.5*vdd_now) + (v(xcore.xcell3_q)[last] gt 0.5*vdd_now) + (v(xcore.xcell4_q)[last] gt 0.5*vdd_now) + (v(xcore.xcell5_q)[last] gt 0.5*vdd_now) + (v(xcore.xcell6_q)[last] gt 0.5*vdd_now) + (v(xcore.xcell7_q)[last] gt 0.5*vdd_now) + (v(xcore.xcell8_q)[last] gt 0.5*vdd_now) + (v(xcore.xcell9_q)[last] gt 0.5*vdd_now) + (v(xcore.xcell10_q)[last] gt 0.5*vdd_now) + (v(xcore.xcell11_q)[last] gt 0.5*vdd_now) + (v(xcore.xcell12_q)[last] gt 0.5*vdd_now) + (v(xcore.xcell13_q)[last] gt 0.5*vdd_now) + (v(xcore.xcell14_q)[last] gt 0.5*vdd_now) + (v(xcore.xcell15_q)[last] gt 0.5*vdd_now)
   if ones lt 16
     let bad = bad + 1
   end

@@ -61,7 +61,7 @@ cw_col_out col_out 0 20f
 
 .control
 set num_threads=1
-save v(vdd_core) v(col_amp) v(col_cg) v(xcore.xcell0.q) v(xcore.xcell1.q) v(xcore.xcell2.q) v(xcore.xcell3.q) v(xcore.xcell4.q) v(xcore.xcell5.q) v(xcore.xcell6.q) v(xcore.xcell7.q) v(xcore.xcell8.q) v(xcore.xcell9.q) v(xcore.xcell10.q) v(xcore.xcell11.q) v(xcore.xcell12.q) v(xcore.xcell13.q) v(xcore.xcell14.q) v(xcore.xcell15.q)
+save v(vdd_core) v(col_amp) v(col_cg) v(xcore.xcell0_q) v(xcore.xcell1_q) v(xcore.xcell2_q) v(xcore.xcell3_q) v(xcore.xcell4_q) v(xcore.xcell5_q) v(xcore.xcell6_q) v(xcore.xcell7_q) v(xcore.xcell8_q) v(xcore.xcell9_q) v(xcore.xcell10_q) v(xcore.xcell11_q) v(xcore.xcell12_q) v(xcore.xcell13_q) v(xcore.xcell14_q) v(xcore.xcell15_q)
 let pm = vector(17)
 let ugf = vector(17)
 let bad = 0
@@ -70,7 +70,7 @@ while k <= 16
   alterparam nact = $&k
   reset
   op
-  let ones = (v(xcore.xcell0.q) gt 0.5*v(vdd_core)) + (v(xcore.xcell1.q) gt 0.5*v(vdd_core)) + (v(xcore.xcell2.q) gt 0.5*v(vdd_core)) + (v(xcore.xcell3.q) gt 0.5*v(vdd_core)) + (v(xcore.xcell4.q) gt 0.5*v(vdd_core)) + (v(xcore.xcell5.q) gt 0.5*v(vdd_core)) + (v(xcore.xcell6.q) gt 0.5*v(vdd_core)) + (v(xcore.xcell7.q) gt 0.5*v(vdd_core)) + (v(xcore.xcell8.q) gt 0.5*v(vdd_core)) + (v(xcore.xcell9.q) gt 0.5*v(vdd_core)) + (v(xcore.xcell10.q) gt 0.5*v(vdd_core)) + (v(xcore.xcell11.q) gt 0.5*v(vdd_core)) + (v(xcore.xcell12.q) gt 0.5*v(vdd_core)) + (v(xcore.xcell13.q) gt 0.5*v(vdd_core)) + (v(xcore.xcell14.q) gt 0.5*v(vdd_core)) + (v(xcore.xcell15.q) gt 0.5*v(vdd_core))
+  let ones = (v(xcore.xcell0_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell1_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell2_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell3_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell4_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell5_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell6_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell7_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell8_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell9_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell10_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell11_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell12_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell13_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell14_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell15_q) gt 0.5*v(vdd_core))
   if ones lt 16
     let bad = bad + 1
   end

@@ -9,11 +9,12 @@ NOTE = "* Typed out by scripts/bench_fixtures.py; edit that script, not this fil
 
 def latch(prefix, weight):
     """Latch node settings of every cell, four cells a line."""
+    # The core is simulated from its extraction, which is flat: xcell0/q is the net xcell0_q.
     high, low = ("{vdd}", "0") if weight else ("0", "{vdd}")
     lines = []
     for first in range(0, ROWS, 4):
         cells = range(first, first + 4)
-        lines.append(" ".join(f"v({prefix}xcell{row}.q)={high} v({prefix}xcell{row}.qb)={low}" for row in cells))
+        lines.append(" ".join(f"v({prefix}xcell{row}_q)={high} v({prefix}xcell{row}_qb)={low}" for row in cells))
     return lines
 
 
