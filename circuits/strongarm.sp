@@ -1,4 +1,4 @@
-.subckt strongarm inp inn clk q vdd vss
+.subckt strongarm inp inn clk en vbp q vdd vss
 
 * BIAS
 * A long PMOS with its gate on vss sets the preamplifier current. The loads are PMOS of the
