@@ -34,8 +34,8 @@ strongarm comparator decision, hold, kickback, offset and lag on the falling ram
 .param keep={1 - search}
 .param tmeasure={10n + 3 * tclk}
 .param ramp_stop={tmeasure + 5n}
-.param ramp_start_level={search * (target + ramp_on * slope * (tmeasure + 8n))}
-.param ramp_stop_level={search * (target + ramp_on * slope * (8n - 5n))}
+.param ramp_start_level={search * (target + ramp_on * slope * (tmeasure - 8n))}
+.param ramp_stop_level={search * (target - ramp_on * slope * (8n + 5n))}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -72,7 +72,7 @@ vinp inpsrc rampsrc pwl(0 {keep*d0}
 + {10n + 7*tclk + 2.3n} {keep*d7} {10n + 7*tclk + 2.4n} {keep*p8} {10n + 7*tclk + 4.3n} {keep*p8} {10n + 7*tclk + 4.4n} {keep*d8}
 + {10n + 8*tclk + 2.3n} {keep*d8} {10n + 8*tclk + 2.4n} {keep*p9} {10n + 8*tclk + 4.3n} {keep*p9} {10n + 8*tclk + 4.4n} {keep*d9}
 + {10n + 9*tclk + 2.3n} {keep*d9} {10n + 9*tclk + 2.4n} {keep*p10} {10n + 9*tclk + 4.3n} {keep*p10} {10n + 9*tclk + 4.4n} {keep*d10})
-* The ramp leads the inp node by its 8 ns RC, so it starts 8 ns of slope higher.
+* The inp node trails the ramp by its 8 ns RC, so the source runs 8 ns of slope lower.
 vramp rampsrc 0 pwl(0 {vcm + ramp_start_level} {ramp_stop} {vcm + ramp_stop_level})
 rinp inpsrc inp 1k
 cint inp 0 8p
@@ -237,8 +237,8 @@ alterparam search = 1
 let const.pass = 0
 while const.pass le 1
   alterparam ramp_on = $&const.pass
-  let const.low = -25e-3
-  let const.high = 25e-3
+  let const.low = -30e-3
+  let const.high = 30e-3
   let const.seen_low = 0
   let const.seen_high = 0
   let const.vin_low = 0
