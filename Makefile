@@ -6,7 +6,7 @@ FAST ?= 1
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer unit signoff test conv blocks clean
+.PHONY: all sequencer unit signoff test conv blocks crossings clean
 
 all: sequencer
 
@@ -35,10 +35,17 @@ conv: all
 # BLOCK BENCHES
 # No row reads these, so signoff run leaves them out. They show each block alone at one corner.
 blocks: all
-	$(SIGNOFF) sim signoff/cim_column.toml strongarm --corner $(CORNER)
+	$(SIGNOFF) sim signoff/cim_column.toml strongarm --corner $(CORNER) --at fast=$(FAST)
 	$(SIGNOFF) sim signoff/cim_column.toml sequencer_tran --corner $(CORNER)
 	$(SIGNOFF) sim signoff/cim_column.toml mirror --corner $(CORNER) --at fast=$(FAST)
 	$(SIGNOFF) sim signoff/cim_column.toml integrator --corner $(CORNER) --at fast=$(FAST)
+
+# CORNER CROSSINGS
+# Block benches at the crossings of process, temperature, supply and passives. Not part of CI.
+CROSSINGS_JOBS ?= 3
+
+crossings: all
+	$(SIGNOFF) run crossings/cim_column_crossings.toml -j $(CROSSINGS_JOBS)
 
 clean:
 	rm -rf build

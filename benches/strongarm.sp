@@ -38,8 +38,10 @@ strongarm comparator decision, hold, kickback, offset and lag on the falling ram
 .param ramp_stop_level={search * (target - ramp_on * slope * (8n + 5n))}
 
 * SUPPLIES
+* vdd feeds the comparator alone, so idd_ua is its own current
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
+vddb vddb 0 {vdd}
 vss vss 0 0
 
 * CLOCK AND ENABLE
@@ -53,8 +55,8 @@ ren ensrc en 1k
 ibias iref 0 1u
 ribias iref 0 100meg
 cibias iref 0 1p
-xdiode0 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode1 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode0 iref iref vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode1 iref iref vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 rvbp iref vbp 1
 cw_vbp vbp 0 30f
 
@@ -215,12 +217,15 @@ while k le 10
   let k = k + 1
 end
 
-* Supply current with en high, averaged over whole clocks
+* Supply current with en high, averaged over whole clocks, and idle before en and the first edge
 let tavg0 = 10e-9 + period
 let tavg1 = 10e-9 + 10*period
 let iavg = 0
+let iidle = 0
 meas tran iavg avg i(vdd) from=$&tavg0 to=$&tavg1
+meas tran iidle avg i(vdd) from=5e-9 to=9.5e-9
 let idd_ua = -iavg*1e6
+let idle_ua = -iidle*1e6
 let delay_max_ns = worst_delay*1e9
 
 echo "delay_max_ns = $&delay_max_ns"
@@ -228,6 +233,7 @@ echo "hold_ok = $&hold_ok"
 echo "errors = $&errors"
 echo "kick_mv = $&kick_max"
 echo "idd_ua = $&idd_ua"
+echo "idle_ua = $&idle_ua"
 
 * THRESHOLD SEARCHES
 * Bisection on the input at the third strobe after enable, a short transient a step. The

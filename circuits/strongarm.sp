@@ -1,11 +1,25 @@
 .subckt strongarm inp inn clk en vbp q vdd vss
 
 * BIAS
-* A long PMOS with its gate on vss sets the preamplifier current. The loads are PMOS of the
-* same kind in triode, so the load drop tracks the overdrive and the gain stays near 9.
-xm30 nb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.5 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ about 1.5 uA at typical
+* The preamplifier stays on while en is low. Switching its tail moves the pair's sources by
+* 0.45 V, and the gate charge that follows pulls vint down by about 8 mV (0.4 count) at
+* every turn-on, so only the latch is gated by en.
+xm30 nb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ vbp unit, 0.5 uA
 xm31 nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm32 ptail nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ four times the reference
+* Tail of twelve diode units (6 uA). One 12 um device carries about 40 % more, through
+* the narrow-width threshold shift of the 1 um diode.
+xm32a ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm32b ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm32c ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm32d ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm32e ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm32f ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm32g ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm32h ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm32i ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm32j ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm32k ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm32l ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PREAMPLIFIER
 * The clocked pair draws its channel charge from its gates at every strobe. inp sits on 8 pF
@@ -15,21 +29,26 @@ xm32 ptail nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 * VSG = vdd - 0.70 V (0.92 V at 1.62 V, sf, -40 C).
 * The cascodes, gates on vdd, keep the unequal input impedances off op and on, where the
 * strobe's common-mode kick would otherwise turn into a differential error.
-xm33 cn inp ptail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 32 um2 for a 3-sigma offset of 4.1 mV
-xm34 cp inn ptail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 32 um2 for a 3-sigma offset of 4.1 mV
+* Poly loads on a fixed current keep the drop, and the time constant of op and on, the same at
+* every corner. That time constant sets the lag on the falling ramp.
+xm33 cn inp ptail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 64 um2, 3-sigma offset 2.9 mV
+xm34 cp inn ptail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 64 um2, 3-sigma offset 2.9 mV
 xm37 on vdd cn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ cascode
 xm38 op vdd cp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ cascode
-xm35 on vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ triode load, 0.3 V drop at typical
-xm36 op vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ triode load, 0.3 V drop at typical
+xr35 vdd on vss sky130_fd_pr__res_high_po w=0.35 l=150                                          $ 150 kOhm, 0.45 V drop at 3 uA
+xr36 vdd op vss sky130_fd_pr__res_high_po w=0.35 l=150                                          $ 150 kOhm, 0.45 V drop at 3 uA
 
 * STRONGARM LATCH
-xm1 xa op tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ small, so its kick on op and on stays near 0.15 V
-xm2 xb on tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ small, so its kick on op and on stays near 0.15 V
-xm0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3 outa outb xa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4 outb outa xb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm5 outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm6 outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1 xa op tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ 2 um2, its offset divided by the preamplifier gain
+xm2 xb on tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ 2 um2, its offset divided by the preamplifier gain
+* en in series with the clock, so the latch does not evaluate while the preamplifier is off
+xm0 tail clk tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm0e tail_gate en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The cross-coupled pairs are longer than minimum for matching.
+xm3 outa outb xa vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4 outb outa xb vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6 outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RESET TO VDD WHILE CLK IS LOW
 xm7 xa clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -67,6 +86,8 @@ xm22 qd qs vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88
 cw_op op vss 2f
 cw_on on vss 2f
 cw_ptail ptail vss 2f
+cw_nb nb vss 2f
+cw_en en vss 2f
 cw_cp cp vss 1f
 cw_cn cn vss 1f
 cw_tail tail vss 1f
