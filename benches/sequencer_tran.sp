@@ -1,4 +1,5 @@
 sequencer conversion as kit transistor cells
+.include $ROOT/build/sequencer.sp
 
 * Pin drives
 *   clk:   pulse source, 100 ps edges, 50 MHz, behind 1 kOhm

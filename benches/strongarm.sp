@@ -30,7 +30,7 @@ strongarm comparator decision, hold, kickback, offset and lag on the falling ram
 * search = 0 runs the decision cases. search = 1 holds the decision source at zero and adds a
 * ramp that reaches vcm + target at the third strobe after enable, falling at ramp_on times the
 * range's de-integration slope (zero for the static offset).
-.param search=0 target=0 ramp_on=0
+.param search=0 target=0 ramp_on=0 shift=0
 .param keep={1 - search}
 .param tmeasure={10n + 3 * tclk}
 .param ramp_stop={tmeasure + 5n}
@@ -80,7 +80,9 @@ rinp inpsrc inp 1k
 cint inp 0 8p
 
 * DEVICE UNDER TEST AND LOAD
-xdut inp inn clk en vbp q vdd vss strongarm
+* vshift is zero but for the last search, where it lowers the comparator's inn by a known 3 mV.
+vshift inn inn_dut {shift}
+xdut inp inn_dut clk en vbp q vdd vss strongarm
 vrst rstsrc 0 pwl(0 0 2n 0 2.1n {vdd})
 rrst rstsrc rst_n 1k
 xload clk q rst_n vss vss vddl vddl qff sky130_fd_sc_hd__dfrtn_1
@@ -102,7 +104,7 @@ let half = supply_cs/2
 let tstrobe = 10e-9 + 3*period + 50e-12
 let tread = tstrobe + 9e-9
 let tsearch = tstrobe + 10e-9
-let results = vector(2)
+let results = vector(3)
 let search_ok = 1
 let pass = 0
 let low = 0
@@ -238,11 +240,20 @@ echo "idle_ua = $&idle_ua"
 * THRESHOLD SEARCHES
 * Bisection on the input at the third strobe after enable, a short transient a step. The
 * bracket is the input actually seen at the strobe (v(inp) - v(inn) at the clock's edge), so
-* the source's own lag does not enter. Static first (offset), then on the falling ramp (lag).
+* the source's own lag does not enter. Static first (offset), then on the falling ramp (lag),
+* then static again with inn lowered 3 mV inside the bench, which must move the threshold by
+* exactly that much.
 alterparam search = 1
 let const.pass = 0
-while const.pass le 1
-  alterparam ramp_on = $&const.pass
+while const.pass le 2
+  if const.pass eq 1
+    alterparam ramp_on = 1
+  else
+    alterparam ramp_on = 0
+  end
+  if const.pass eq 2
+    alterparam shift = 3m
+  end
   let const.low = -30e-3
   let const.high = 30e-3
   let const.seen_low = 0
@@ -284,13 +295,18 @@ end
 
 * Offset is the input at which the decision flips, lag the extra input that the falling ramp
 * needs on top of it. A positive lag counts strobes that already see inp below inn.
+let check_mv = const.results[0] - const.results[2]
+echo "check_mv = $&check_mv"
+if abs(check_mv - 3) gt 0.3
+  let const.search_ok = 0
+end
 if const.search_ok
   let offset_mv = const.results[0]
   let lag_mv = const.results[0] - const.results[1]
   echo "offset_mv = $&offset_mv"
   echo "lag_mv = $&lag_mv"
 else
-  echo "error: a threshold search lost its bracket or a measure failed"
+  echo "error: a threshold search lost its bracket, a measure failed or the 3 mV check missed"
 end
 .endc
 .end
