@@ -62,7 +62,9 @@ bash scripts/setup.sh && make test
 
 `scripts/setup.sh` installs the Debian packages that the project uses and checks that the machine's own tools
 and the PDK are there. `make conv CORNER=ss_n40C_1v62 FAST=0` picks another corner and range. `make blocks` runs the benches of the
-comparator, the synthesised sequencer, the mirror and the integrator alone, which no row reads.
+comparator, the synthesised sequencer, the mirror and the integrator alone. `make crossings` runs each
+block's shortest bench at the corner crossings of process, temperature, supply and passives
+(`crossings/cim_column_crossings.toml`), which CI leaves out.
 
 ## Run time
 
@@ -91,5 +93,6 @@ above.
 | benches/ | ngspice decks, and the Python measurements run after them |
 | tb/ | self-checking RTL bench and reset test of the sequencer |
 | signoff/ | sign-off configuration, locked limits and the pending list |
+| crossings/ | configuration of the corner crossings, run outside CI |
 | tests/ | unit tests of the measurement code, cases in `tests/cases/` |
 | doc/ | design review and design notes |

@@ -135,3 +135,135 @@ where five of six codes read one high.
 - **Post scripts.** signoff runs a post command through bash, so node names in its arguments are quoted.
 - **Temperature inside a deck.** `option temp` before `reset` is lost, because reset reloads the corner's
   `.temp`. The drift bench sets it after each reset.
+
+## Comparator bias, offset and lag
+
+The preamplifier runs on a fixed current from iref. One 2/2 pfet_01v8 unit on vbp (0.5 uA) feeds a 1/4
+nfet_01v8 diode, and twelve copies of that diode form the tail (6 uA). The loads are 150 kOhm res_high_po
+resistors, where the first circuit had pfet_01v8 devices in triode with their gates on vss. On a fixed current a
+poly load keeps the drop (0.45 V at typical) and the time constant of op and on nearly the same at every
+corner, and that time constant sets the lag on the falling ramp. The sheet resistance moves about ±14 % with
+the res corner and about +5 % and -3.5 % from 27 C to the temperature extremes.
+
+en is driven by deint_en. It gates only the latch's tail, so the latch does not evaluate and q holds outside
+de-integration. The preamplifier stays on (see the failures below).
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp | input | integrator node vint |
+| inn | input | threshold vth |
+| clk | input | strobe, the latch evaluates while clk is high |
+| en | input | latch enable, deint_en |
+| vbp | bias | gate of the 0.5 uA pfet_01v8 unit, from replica_bias |
+| q | output | high when inp was above inn at the last strobe, held through the reset phase |
+| vdd, vss | supply | |
+
+The instance in cim_column is `xcmp vint vth clk deint_en vbp cmp vdd vss strongarm`.
+
+### Figures over the corners
+
+From `signoff sim signoff/cim_column.toml strongarm --corner C --at fast=0,1 --samples 0` at ed6b0cc (schematic).
+The earlier columns come from the same bench at ed6b0cc run on the circuit of 04d9507, which is the first
+circuit with the two new pins left unconnected.
+
+| Corner | Idle (uA) | Deciding, fast / low power (uA) | Lag, fast / low power (mV) | Earlier idle (uA) | Earlier lag, fast / low power (mV) | Delay (ns) |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 6.25 | 11.54 / 7.60 | 3.83 / 0.99 | 8.96 | 2.23 / 0.56 | 0.77 |
+| ss_n40C_1v62 | 6.00 | 10.35 / 7.13 | 3.94 / 0.98 | 5.85 | 11.75 / 0.79 | 1.27 |
+| ff_125C_1v98 | 6.79 | 13.42 / 8.42 | 3.85 / 0.99 | 12.15 | 2.00 / 0.56 | 0.55 |
+| sf_n40C_1v62 | 6.20 | 10.39 / 7.27 | 3.59 / 0.87 | 5.68 | 14.44 / 0.79 | 1.09 |
+| fs_125C_1v62 | 6.42 | 11.37 / 7.68 | 4.31 / 1.11 | 7.31 | 2.94 / 0.79 | 1.11 |
+
+- Idle is the supply current with en and clk low, the preamplifier and its bias branch. Deciding is the average
+  over nine clocks with en high, the latch's switching included.
+- Lag is the extra input that a strobe needs on a ramp falling 20 mV a clock (1 mV/ns fast, 0.25 mV/ns low
+  power), against the static threshold. A positive lag counts strobes that already see vint below vth. Its
+  spread over the corners is now 0.72 mV fast and 0.24 mV low power, against 12.4 mV and 0.23 mV before.
+- The constant part of the lag grew. The conversion's offset b therefore rises by about 0.08 count fast and
+  0.02 count low power at typical, and falls by about 0.4 to 0.5 count at ss and sf, -40 C, in the fast range.
+  The offset table must take these values.
+- Delay is the slowest clock-to-q of the ten decisions, 1 and 20 mV, either range.
+- The static offset with nominal devices reads 0.06 mV at every corner, inside the search's resolution of 0.12 mV.
+
+The offset row (comparator_offset, 20 mismatch samples at tt_27C_1v80, fast) reads a mean of -0.50 mV and a
+σ of 1.00 mV, so mean ± 3σ is -3.50 to +2.49 mV against ±5 mV (`signoff sim signoff/cim_column.toml strongarm
+--corner tt_27C_1v80 --at fast=1 --samples 20` at ed6b0cc, schematic). The input pair alone has a σ of
+0.97 mV by the kit's mismatch slope.
+
+### Column
+
+The conv bench at tt_27C_1v80 read 2, 32, 0, 30 and 16 in both ranges, with a supply current of 25.11 uA in
+the low-power range (28.6 uA with the first comparator) and 71.96 uA in the fast range (74.3 uA)
+(`signoff sim signoff/cim_column.toml conv --corner tt_27C_1v80 --at fast=F --samples 0` at 7a879c8,
+schematic). CONV_SF
+
+### How the bench finds the threshold
+
+The strongarm bench bisects the input at the third strobe after en rises, one short transient a step and nine
+steps a search over ±30 mV. The input is read at the strobe as v(inp) - v(inn), so the lag of the bench's own
+source does not enter. A static search gives offset_mv, and a search on a ramp at the range's de-integration
+slope gives the threshold on the ramp, and lag_mv is the difference. A third search lowers the comparator's inn
+by 3 mV through a source inside the bench and must move the threshold by 3 ± 0.3 mV (check_mv, 3.05 at every
+corner). If it does not, or a search loses its bracket, the bench prints neither figure and both rows fail.
+
+### Failures met
+
+- **Switched preamplifier.** With the tail switched by en, the pair's sources floated to 0.60 V while off and
+  fell 0.45 V at every turn-on. With inp held on its 8 pF alone, vint dropped 8.3 mV (66 fC, 0.41 count) at
+  each enable (tt_27C_1v80 fast, schematic, a copy of the strongarm bench's deck with rinp raised to 1 GOhm,
+  run in ngspice on its own). In the column that charge lands on vint as de-integration starts. The
+  preamplifier now stays on, and en gates the latch only. Switching it would have saved about 2.5 uA of the
+  full-scale conversion's supply current (6 uA for the 23 of 56 clocks outside de-integration).
+- **Offset row missed.** With 100 kOhm loads, a 2/0.5 latch input pair and 1/0.15 cross-coupled devices, the
+  20 samples read -5.75 to +6.84 mV (σ 2.10 mV). The preamplifier's DC gain was only 6.6 at typical (operating points at 0 and 1 mV
+of input on a copy of the bench's tt_27C_1v80 deck). Loads of
+  150 kOhm, a 4/0.5 input pair and 2/0.3 cross-coupled devices bring it to the figure above.
+- **Tail ratio.** A single 12/4 tail under the 1/4 diode drew an idle current of 8.7 uA at typical instead of
+  about 6.5 uA, through the narrow-width threshold shift of the diode. The tail is now twelve separate 1/4
+  units.
+- **Lag of the first comparator.** Its triode loads, gates on vss, have their highest resistance for slow PMOS
+  at -40 C and 1.62 V, where the tail current was also lowest. op and on then recovered too slowly from each
+  strobe, and a strobe on the fast ramp counted with inp 11.8 mV (ss) and 14.4 mV (sf) below inn.
+- **Control-script vectors.** A vector made with let after a transient belongs to that transient's plot and
+  is gone after the next one. The bench makes its search state before the first transient, in the const plot,
+  and writes it as const.name.
+- **sequencer_tran did not run.** The deck did not include build/sequencer.sp, so ngspice stopped at an unknown
+  subcircuit. It includes it now.
+
+## Corner crossings
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside
+CI, by `make crossings` (`signoff run crossings/cim_column_crossings.toml -j 2` at ed6b0cc, schematic). The
+configuration has its own corners and rows and reuses the column's benches and cells.
+
+| Crossing | Process | Temp (C) | Supply (V) | Res and cap | Why |
+|---|---|---|---|---|---|
+| ss_n40C_1v62 | ss | -40 | 1.62 | high | slow and cold, as the column's own ss corner |
+| ff_125C_1v62 | ff | 125 | 1.62 | low | fast and hot at the low supply |
+| ss_n40C_1v62_rc_low | ss | -40 | 1.62 | low | the low MIM gives the largest count, and cold at 1.62 V leaves the least headroom above the integrator |
+| ff_125C_1v98_rc_high | ff | 125 | 1.98 | high | hot at 1.98 V puts the bitline lowest, leakage highest and the clamp nearest its least margin, and the high poly loads give the comparator its slowest preamplifier |
+
+Each figure is the worst over both ranges and over the bench's cases.
+
+| Block | Bench | Row | ss_n40C_1v62 | ff_125C_1v62 | ss_n40C_1v62_rc_low | ff_125C_1v98_rc_high | Met |
+|---|---|---|---|---|---|---|---|
+| column core | bitline | dvbl, at most 10 mV | 0.71 | 1.12 | 0.71 | 1.10 | yes |
+| column core | clamp_loop | phase margin, at least 55 deg | 70.5 | 67.5 | 66.0 | 71.9 | yes |
+| replica bias | bias_loop | phase margin, at least 55 deg | 81.5 | 80.1 | 79.0 | 81.9 | yes |
+| column | startup | settled, at most 10 us | 3.19 | 1.06 | 3.21 | 1.37 | yes |
+| strongarm | strongarm | wrong decisions, 0 | 0 | 0 | 0 | 0 | yes |
+| strongarm | strongarm | latch held and sampled | yes | yes | yes | yes | yes |
+| strongarm | strongarm | lag fast / low power, 0 to 5 mV | 3.94 / 0.98 | 3.84 / 0.99 | 3.35 / 0.87 | 4.54 / 1.11 | yes |
+| cascode_mirror | mirror | smallest trim step, at least 0 % | 0.49 | 1.02 | 0.49 | 1.03 | yes |
+| cascode_mirror | mirror | ratio change from 0.67 to 1.37 V, at most 0.2 % | 8.04 | 6.03 | 8.04 | 0.39 | no |
+| integrator | integrator | peak at 16 products, at most 1.37 V | 1.174 | 1.362 | 1.299 | 1.256 | yes |
+| integrator | integrator | reset error, at most 1 mV | 0.22 | 0.02 | 0.10 | 0.01 | yes |
+| sequencer | sequencer_tran | code for 20 strobes, exactly 20 | 20 | 20 | 20 | 20 | yes |
+
+- The mirror row is missed at three crossings and is listed in signoff/pending. The mirror bench holds vcp at
+  vdd - 0.75 V from an ideal source, and no single vcp keeps the ratio flat over the integrator's range cold,
+  or hot at 1.62 V. This is the open item "Mirror cascode bias" above, on a block that is being reworked with the
+  offset table, so it was not mended here.
+- The bitline and mirror benches contain no poly resistor or MIM, so the two ss crossings read the same.
+- The integrator bench drives the capacitor from its own bench currents, so its peak does not include the
+  mirror's gain at the top of the range. The column's own top at the low-MIM crossing needs the conv bench.
