@@ -33,9 +33,9 @@ conv: all
 	$(SIGNOFF) sim signoff/cim_column.toml conv --corner $(CORNER) --at fast=$(FAST)
 
 # BLOCK BENCHES
-# No row reads these, so signoff run leaves them out. They show each block alone at one corner.
+# They show each block alone at one corner, nominal devices only.
 blocks: all
-	$(SIGNOFF) sim signoff/cim_column.toml strongarm --corner $(CORNER) --at fast=$(FAST)
+	$(SIGNOFF) sim signoff/cim_column.toml strongarm --corner $(CORNER) --at fast=$(FAST) --samples 0
 	$(SIGNOFF) sim signoff/cim_column.toml sequencer_tran --corner $(CORNER)
 	$(SIGNOFF) sim signoff/cim_column.toml mirror --corner $(CORNER) --at fast=$(FAST)
 	$(SIGNOFF) sim signoff/cim_column.toml integrator --corner $(CORNER) --at fast=$(FAST)
