@@ -195,7 +195,9 @@ The offset row (comparator_offset, 20 mismatch samples at tt_27C_1v80, fast) rea
 The conv bench at tt_27C_1v80 read 2, 32, 0, 30 and 16 in both ranges, with a supply current of 25.11 uA in
 the low-power range (28.6 uA with the first comparator) and 71.96 uA in the fast range (74.3 uA)
 (`signoff sim signoff/cim_column.toml conv --corner tt_27C_1v80 --at fast=F --samples 0` at 7a879c8,
-schematic). CONV_SF
+schematic). At sf_n40C_1v62 in the fast range, where one product read 3 with the first comparator, the
+codes are now 2, 32, 0, 30 and 16 (the same command with `--corner sf_n40C_1v62 --at fast=1`, schematic, at
+the same circuit).
 
 ### How the bench finds the threshold
 
