@@ -217,9 +217,9 @@ corner). If it does not, or a search loses its bracket, the bench prints neither
   preamplifier now stays on, and en gates the latch only. Switching it would have saved about 2.5 uA of the
   full-scale conversion's supply current (6 uA for the 23 of 56 clocks outside de-integration).
 - **Offset row missed.** With 100 kOhm loads, a 2/0.5 latch input pair and 1/0.15 cross-coupled devices, the
-  20 samples read -5.75 to +6.84 mV (σ 2.10 mV). The preamplifier's DC gain was only 6.6 at typical (operating points at 0 and 1 mV
-of input on a copy of the bench's tt_27C_1v80 deck). Loads of
-  150 kOhm, a 4/0.5 input pair and 2/0.3 cross-coupled devices bring it to the figure above.
+  20 samples read -5.75 to +6.84 mV (σ 2.10 mV). The preamplifier's DC gain was only 6.6 at typical
+  (operating points at 0 and 1 mV of input on a copy of the bench's tt_27C_1v80 deck). Loads of 150 kOhm, a
+  4/0.5 input pair and 2/0.3 cross-coupled devices bring it to the figure above.
 - **Tail ratio.** A single 12/4 tail under the 1/4 diode drew an idle current of 8.7 uA at typical instead of
   about 6.5 uA, through the narrow-width threshold shift of the diode. The tail is now twelve separate 1/4
   units.
@@ -262,10 +262,11 @@ Each figure is the worst over both ranges and over the bench's cases.
 | integrator | integrator | reset error, at most 1 mV | 0.22 | 0.02 | 0.10 | 0.01 | yes |
 | sequencer | sequencer_tran | code for 20 strobes, exactly 20 | 20 | 20 | 20 | 20 | yes |
 
-- The mirror row is missed at three crossings and is listed in signoff/pending. The mirror bench holds vcp at
+- The mirror row is missed at all four crossings and is listed in signoff/pending. The mirror bench holds vcp at
   vdd - 0.75 V from an ideal source, and no single vcp keeps the ratio flat over the integrator's range cold,
   or hot at 1.62 V. This is the open item "Mirror cascode bias" above, on a block that is being reworked with the
   offset table, so it was not mended here.
-- The bitline and mirror benches contain no poly resistor or MIM, so the two ss crossings read the same.
+- The bitline and mirror figures are DC figures of circuits without poly resistors, so the two ss crossings
+  read the same.
 - The integrator bench drives the capacitor from its own bench currents, so its peak does not include the
   mirror's gain at the top of the range. The column's own top at the low-MIM crossing needs the conv bench.
