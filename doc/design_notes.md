@@ -197,7 +197,9 @@ the low-power range (28.6 uA with the first comparator) and 71.96 uA in the fast
 (`signoff sim signoff/cim_column.toml conv --corner tt_27C_1v80 --at fast=F --samples 0` at 7a879c8,
 schematic). At sf_n40C_1v62 in the fast range, where one product read 3 with the first comparator, the
 codes are now 2, 32, 0, 30 and 16 (the same command with `--corner sf_n40C_1v62 --at fast=1`, schematic, at
-the same circuit).
+the same circuit). At fs_125C_1v62 in the low-power range the codes are still 2, 31, 0, 29 and 15, as with
+the first comparator, because the lag moves by only 0.3 mV there. Those low codes come from the conversion's
+gain and offset at that corner, not from the comparator.
 
 ### How the bench finds the threshold
 
@@ -235,8 +237,9 @@ corner). If it does not, or a search loses its bracket, the bench prints neither
 ## Corner crossings
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside
-CI, by `make crossings` (`signoff run crossings/cim_column_crossings.toml -j 2` at ed6b0cc, schematic). The
-configuration has its own corners and rows and reuses the column's benches and cells.
+CI, by `make crossings` (`signoff run crossings/cim_column_crossings.toml -j 2` at 196ea40, schematic, verdict
+SIGNOFF OPEN with the mirror item below pending). The configuration has its own corners and rows and reuses
+the column's benches and cells.
 
 | Crossing | Process | Temp (C) | Supply (V) | Res and cap | Why |
 |---|---|---|---|---|---|
