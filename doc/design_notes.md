@@ -192,14 +192,24 @@ The offset row (comparator_offset, 20 mismatch samples at tt_27C_1v80, fast) rea
 
 ### Column
 
-The conv bench at tt_27C_1v80 read 2, 32, 0, 30 and 16 in both ranges, with a supply current of 25.11 uA in
-the low-power range (28.6 uA with the first comparator) and 71.96 uA in the fast range (74.3 uA)
-(`signoff sim signoff/cim_column.toml conv --corner tt_27C_1v80 --at fast=F --samples 0` at 7a879c8,
-schematic). At sf_n40C_1v62 in the fast range, where one product read 3 with the first comparator, the
-codes are now 2, 32, 0, 30 and 16 (the same command with `--corner sf_n40C_1v62 --at fast=1`, schematic, at
-the same circuit). At fs_125C_1v62 in the low-power range the codes are still 2, 31, 0, 29 and 15, as with
-the first comparator, because the lag moves by only 0.3 mV there. Those low codes come from the conversion's
-gain and offset at that corner, not from the comparator.
+The conv bench was run with the new comparator at the corners where the first circuit read off codes, and at
+typical (`signoff sim signoff/cim_column.toml conv --corner C --at fast=F --samples 0` at 7a879c8 or later
+with the same circuits, schematic). Codes are for 1, 16, 0, 15 and 8 products, expected 2, 32, 0, 30 and 16.
+
+| Corner and range | First comparator | New comparator | Supply current (uA) |
+|---|---|---|---|
+| tt_27C_1v80, fast | 2 32 0 30 16 | 2 32 0 30 16 | 71.96 (74.3 before) |
+| tt_27C_1v80, low power | 2 32 0 30 16 | 2 32 0 30 16 | 25.11 (28.6 before) |
+| ss_n40C_1v62, fast | 3 32 0 30 16 | 2 32 0 30 16 | 69.21 |
+| sf_n40C_1v62, fast | 3 32 0 30 16 | 2 32 0 30 16 | 69.27 |
+| ff_125C_1v98, low power | 2 31 0 29 16 | 2 31 0 29 16 | 30.08 |
+| sf_n40C_1v62, low power | 2 31 0 29 16 | 2 31 0 29 16 | 24.42 |
+| fs_125C_1v62, low power | 2 31 0 29 15 | 2 31 0 29 15 | 26.77 |
+
+The cold fast-range codes that read one high are now exact, because the lag there fell by 8 to 11 mV. The
+low-power codes that read one low at full scale did not move, since the lag changed by 0.3 mV or less there.
+They come from the conversion's gain and offset at those corners, not from the comparator. The supply
+current row is held at typical only.
 
 ### How the bench finds the threshold
 
