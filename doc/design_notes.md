@@ -207,7 +207,7 @@ with the same circuits, schematic). Codes are for 1, 16, 0, 15 and 8 products, e
 | fs_125C_1v62, low power | 2 31 0 29 15 | 2 31 0 29 15 | 26.77 |
 
 The cold fast-range codes that read one high are now exact, because the lag there fell by 8 to 11 mV. The
-low-power codes that read one low at full scale did not move, since the lag changed by 0.3 mV or less there.
+low-power codes that read one low at full scale did not move, since the lag changed by 0.5 mV or less there.
 They come from the conversion's gain and offset at those corners, not from the comparator. The supply
 current row is held at typical only.
 
