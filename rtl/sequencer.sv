@@ -63,6 +63,12 @@ module sequencer (
         settling <= 1'b0;
         rst_int  <= 1'b0;
         int_en   <= 1'b1;
+      end
+
+      // The cancel stack runs from the second to the fourteenth integration clock, 13 clocks
+      // against the keep-alive's 16, which leaves 3/8 count of offset for the integrator's
+      // gain deficit and the comparator.
+      if (int_en && timer == 4'd0) begin
         can_en   <= 1'b1;
       end
 
