@@ -1,6 +1,6 @@
 * TRIM PINS
-* Trim 8 is the lowest setting that reads 32 for 16 products at tt_27C_1v80 in the fast range.
-.param trimcode = 8
+* Trim 7 is the lowest setting that reads 32 for 16 products at tt_27C_1v80 in the fast range.
+.param trimcode = 7
 vtrim0 trim0_source 0 {vdd * (trimcode - 2 * floor(trimcode / 2))}
 vtrim1 trim1_source 0 {vdd * (floor(trimcode / 2) - 2 * floor(trimcode / 4))}
 vtrim2 trim2_source 0 {vdd * (floor(trimcode / 4) - 2 * floor(trimcode / 8))}
