@@ -65,10 +65,11 @@ module sequencer (
         int_en   <= 1'b1;
       end
 
-      // The cancel stack runs from the second to the fourteenth integration clock, 13 clocks
-      // against the keep-alive's 16, which leaves 3/8 count of offset for the integrator's
-      // gain deficit and the comparator.
-      if (int_en && timer == 4'd0) begin
+      // The cancel stack runs from the third to the fourteenth integration clock, 12 clocks
+      // against the keep-alive's 16. The half count of offset that is left places the trim,
+      // which stops at the first setting where 32g + b reaches 32, half a step above the
+      // integrator's 1.6 % gain deficit.
+      if (int_en && timer == 4'd1) begin
         can_en   <= 1'b1;
       end
 
