@@ -39,7 +39,7 @@ xkd dump_n can_dn can vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=
 * capacitance brings no charge from its dump level, which moves by 0.5 V over the corners.
 * The dumps' own levels then no longer matter to vint.
 xcpre vth col_pre col vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of col settles in 0.2 ns
-xfpre vth ref_pre ref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ wide, so the short reference pulse settles
+xfpre vth ref_pre ref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkpre vth can_pre can vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DUMP LEVELS
@@ -48,14 +48,12 @@ xdp vss vth dump_p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 p
 xdn vdd vdd dump_n vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * STEERING DRIVERS
-* Each enable en is delayed twice, d1 by two inverters and d2 by two more. On the rising edge the
-* node is precharged while en is high and d1 low, then joins vint once d1 and d2 are both high,
-* so precharge and vint never overlap. On the falling edge it leaves vint when d1 falls, and the
-* dump turns on only after the vint gate is low. Both ends of the vint window follow d1, so the
-* window keeps its length. The column and cancel d1 inverters are long (a 0.9 ns pulse at tt) for
-* the 100 fF of col. The reference pulse is short, because the de-integration ramp starts at its
-* end and every nanosecond of it adds 0.05 count of offset in the fast range only.
-
+* Each enable en is delayed twice, d1 by two long inverters (a pulse of 0.9 ns at tt, 0.8 to
+* 1.3 ns over the corners) and d2 by two more short ones. On the rising edge the node is
+* precharged while en is high and d1 low, then
+* joins vint once d1 and d2 are both high, so precharge and vint never overlap. On the falling
+* edge it leaves vint when d1 falls, and the dump turns on only after the vint gate is low.
+* Both ends of the vint window follow d1, so the window keeps its length.
 * col, int_en
 xncol_enb col_enb int_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpcol_enb col_enb int_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -87,10 +85,10 @@ xpcol_dp col_dp col_dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 * ref, deint_en
 xnref_enb ref_enb deint_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpref_enb ref_enb deint_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnref_d1a ref_d1a deint_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpref_d1a ref_d1a deint_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnref_d1 ref_d1 ref_d1a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpref_d1 ref_d1 ref_d1a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnref_d1a ref_d1a deint_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpref_d1a ref_d1a deint_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnref_d1 ref_d1 ref_d1a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpref_d1 ref_d1 ref_d1a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnref_d2a ref_d2a ref_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpref_d2a ref_d2a ref_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnref_d2 ref_d2 ref_d2a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
