@@ -51,28 +51,49 @@ xdut col ref can vint vth rst_int int_en can_en deint_en vdd 0 integrator
 .control
 set num_threads=1
 let worst = 0
-foreach tag 0v70 1v00 1v37
-  if $tag = 0v70
-    alterparam vhold = 0.70
-  end
-  if $tag = 1v00
-    alterparam vhold = 1.00
-  end
-  if $tag = 1v37
-    alterparam vhold = 1.37
-  end
-  reset
-  op
-  let leak = i(vforce)*1e12
-  let junction = (@m.xdut.xcip.msky130_fd_pr__pfet_01v8[ibd] + @m.xdut.xcin.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xrn.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xrp.msky130_fd_pr__pfet_01v8[ibd] + @m.xdut.xfi.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xki.msky130_fd_pr__nfet_01v8_lvt[ibd])*1e12
-  let channel = (@m.xdut.xcip.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xrp.msky130_fd_pr__pfet_01v8[id])*1e12
-  echo "leak_pa_$tag = $&leak"
-  echo "junction_pa_$tag = $&junction"
-  echo "pmos_channel_pa_$tag = $&channel"
-  if abs(leak) gt abs(worst)
-    let worst = leak
-  end
+
+* VINT AT 0.70 V
+alterparam vhold = 0.70
+reset
+op
+let leak = i(vforce)*1e12
+let junction = (@m.xdut.xcip.msky130_fd_pr__pfet_01v8[ibd] + @m.xdut.xcin.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xrn.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xrp.msky130_fd_pr__pfet_01v8[ibd] + @m.xdut.xfi.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xki.msky130_fd_pr__nfet_01v8_lvt[ibd])*1e12
+let channel = (@m.xdut.xcip.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xrp.msky130_fd_pr__pfet_01v8[id])*1e12
+echo "leak_pa_0v70 = $&leak"
+echo "junction_pa_0v70 = $&junction"
+echo "pmos_channel_pa_0v70 = $&channel"
+if abs(leak) gt abs(worst)
+  let worst = leak
 end
+
+* VINT AT 1.00 V
+alterparam vhold = 1.00
+reset
+op
+let leak = i(vforce)*1e12
+let junction = (@m.xdut.xcip.msky130_fd_pr__pfet_01v8[ibd] + @m.xdut.xcin.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xrn.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xrp.msky130_fd_pr__pfet_01v8[ibd] + @m.xdut.xfi.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xki.msky130_fd_pr__nfet_01v8_lvt[ibd])*1e12
+let channel = (@m.xdut.xcip.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xrp.msky130_fd_pr__pfet_01v8[id])*1e12
+echo "leak_pa_1v00 = $&leak"
+echo "junction_pa_1v00 = $&junction"
+echo "pmos_channel_pa_1v00 = $&channel"
+if abs(leak) gt abs(worst)
+  let worst = leak
+end
+
+* VINT AT 1.37 V
+alterparam vhold = 1.37
+reset
+op
+let leak = i(vforce)*1e12
+let junction = (@m.xdut.xcip.msky130_fd_pr__pfet_01v8[ibd] + @m.xdut.xcin.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xrn.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xrp.msky130_fd_pr__pfet_01v8[ibd] + @m.xdut.xfi.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xki.msky130_fd_pr__nfet_01v8_lvt[ibd])*1e12
+let channel = (@m.xdut.xcip.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xrp.msky130_fd_pr__pfet_01v8[id])*1e12
+echo "leak_pa_1v37 = $&leak"
+echo "junction_pa_1v37 = $&junction"
+echo "pmos_channel_pa_1v37 = $&channel"
+if abs(leak) gt abs(worst)
+  let worst = leak
+end
+
 * charge of the worst leak over a whole low-power conversion (56 clocks of 80 ns), in counts of 160 fC
 let leak_count = abs(worst)*1e-12*56*80e-9/160e-15
 echo "leak_pa = $&worst"

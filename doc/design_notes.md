@@ -135,3 +135,81 @@ where five of six codes read one high.
 - **Post scripts.** signoff runs a post command through bash, so node names in its arguments are quoted.
 - **Temperature inside a deck.** `option temp` before `reset` is lost, because reset reloads the corner's
   `.temp`. The drift bench sets it after each reset.
+
+## Offset and gain over the corners
+
+The code is floor(2k·g + b). We read b and g from vint in a short whole-column deck, benches/offset.sp
+(bench `offset`, read by no row): three conversions of 0, 1 and 16 products with all-ones weights set by
+`.ic`, the sequencer and comparator included. Each phase of vint is fitted by a straight line and the lines
+are compared at the clock edges, in counts of the 16-product de-integration slope. B is the de-integration
+line at the clock edge where de-integration starts, less vth, so it holds every part of the offset except
+the comparator's, and g = (B(16) − B(1))/30. Its parts are:
+
+- start: the step at the start of integration (reset release, steering and precharge, and the delay of
+  the column's entry, which shows as a negative step growing with k),
+- keep: the keep-alive against the cancel stack over the 16 clocks, with the cancel's own edges,
+- de-integration: the step at the start of de-integration, including the delay of the ramp after the
+  clock edge (sequencer and precharge pulse, 0.05 count per ns in the fast range, a quarter of that in
+  the low-power range),
+- leakage into vint, from benches/leakage.sp (bench `leakage`),
+- the comparator's offset and lag, from the strobes of the conversions (vint at the last strobe counted
+  and the first one not counted).
+
+κ is g over the DC current ratio at the same trim. The ratio comes from benches/keepalive.sp (bench
+`keepalive`), which reads the column against the reference with the gain bench's formula on the nominal
+device at 0.7, 1.0 and 1.37 V, and also gives the keep-alive and cancel currents in units.
+
+### Before
+
+`signoff sim signoff/cim_column.toml offset --corner C --at fast=F` on the circuits of 6f270ab (cancel for
+14 clocks, trim 7), schematic.
+
+| Corner | Range | Start | Keep | De-integration | B | g |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | fast | +0.25 | 0.26 | +0.18 | 0.68 | 0.9827 |
+| tt_27C_1v80 | low power | +0.23 | 0.25 | +0.16 | 0.64 | 0.9820 |
+| sf_n40C_1v62 | fast | +0.37 | 0.23 | +0.15 | 0.75 | 0.9752 |
+| fs_125C_1v62 | low power | −0.04 | −0.05 | +0.08 | −0.01 | 0.9859 |
+
+At sf_n40C_1v62 fast the strobe 5.8 mV below vth was still counted for one product, and the code read 3.
+
+### Causes and fixes
+
+- **Column dump level.** The column dump sat one lvt VSG above vth, from 0.55 V above it when cold to
+  0.08 V below it at fs, 125 C, low power (`leakage` bench operating point). Make-before-break then shared
+  the col and dump charge with vint. The integrator bench with the follower's gate moved by ±0.2 V gave
+  0.43 count per volt at tt, so the start step ran from +0.37 count (sf, −40 C) to −0.04 (fs, 125 C). Fix:
+  each steered node (col, ref, can) is now pulled to vth by an lvt switch for a 0.9 ns pulse before it
+  joins vint, and leaves vint break-before-make, so the dump levels no longer reach vint. The start step is
+  now −0.06 to +0.03 count everywhere.
+- **Reference and cancel dump level.** dump_n sits one VGS below vdd, 0.9 to 1.5 V over the corners. The
+  reference joining vint at de-integration brought 0.15 to 0.18 count, more at 1.98 V. Fixed by the same
+  precharge.
+- **Keep-alive weak when hot.** The trim-gate switches of the mirror (pfet_01v8, L = 0.15, off with
+  VSG = 0) leaked about 35 nA at fs, 125 C into the mirror input, so the column delivered 0.853 units at
+  zero products in the low-power range (`keepalive` bench, fs_125C_1v62, fast=0), and the keep-alive
+  against the cancel gave −0.05 count in place of +0.25. Fix: those switches are 0.42/1 (1.012 units).
+- **Mirror ratio at the skewed corners.** The kit shifts each corner's threshold by a factor that depends
+  on the instance width (0.028·7/w in delvto). Fingered main devices (w = 28.8 and 31.2 um) and single
+  2.4 um trim units therefore moved apart: at trim 7 the mirror bench read 0.9913 at sf, −40 C with vcp at
+  its in-circuit 0.64 V, against 1.0005 at tt, and 1.0067 at fs, 125 C. Fix: every main unit is its own
+  2.4/0.5 instance, like the trim units. Trim 7 then reads 0.9996 (sf), 1.0005 (tt), 1.0008 (fs) and
+  1.0011 (ff), mirror bench, fast=1.
+- **Leakage into vint is small.** `leakage` bench at fs_125C_1v62, fast=0: +22 pA at 0.70 V and +20 pA
+  at 1.00 V (n-well junctions against the lvt NMOS junctions), −0.74 nA at 1.37 V, where the column PMOS
+  conducts below threshold with VSG = vint − vdd = −0.25 V. Even if the worst of them lasted a whole
+  low-power conversion it would be 0.02 count. At ff_125C_1v98 the worst is +22 pA, at tt −5 pA.
+- **Gain deficit κ.** κ is about 0.984 at tt and was not removed. The col node (about 110 fF of mirror
+  cascode drain, steering and wiring) and the cancel node (about 35 fF) ride up with vint and leave it
+  with their charge, 1.6 % of the signal. The mirror's output resistance costs under 0.1 % over the
+  ramp (`keepalive` bench, 0.7 against 1.37 V). Since the trim stops at the first setting where
+  32g + b reaches 32, the offset sets where the trimmed ratio lands, (1 − b/32)/κ.
+- **Cancel clocks.** With the precharge in place B fell to 0.37 (14 cancel clocks), trim 7 read 31 and
+  trim 8 32 at tt fast (offset bench), and at trim 8 the typical (1 − b/32)/κ came to 1.000 to 1.003. With 13 clocks (B = 0.41 to 0.53) trim 7 read 32 at tt fast by
+  0.03 count, and the conv bench at tt_27C_1v80, fast=0 read 29 for 15 products and 31 for 16, because
+  the low-power range's offset is lower by the fast range's ramp delay and comparator lag. The sequencer
+  now runs the cancel for 12 clocks (from the third integration clock), which adds a quarter count
+  against 14.
+- **Short reference pulse.** A reference precharge pulse of two short inverters, meant to take the ramp
+  delay off the fast range, left the reference node above vth and raised the de-integration step from
+  0.116 to 0.135 count at tt fast. The reference pulse is long again.
