@@ -6,7 +6,7 @@ FAST ?= 1
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer unit signoff test conv blocks clean
+.PHONY: all sequencer unit signoff test conv offset blocks clean
 
 all: sequencer
 
@@ -31,6 +31,10 @@ test: all unit signoff
 # ONE TYPICAL CONVERSION
 conv: all
 	$(SIGNOFF) sim signoff/cim_column.toml conv --corner $(CORNER) --at fast=$(FAST)
+
+# OFFSET AND GAIN OF ONE CORNER
+offset: all
+	$(SIGNOFF) sim signoff/cim_column.toml offset keepalive --corner $(CORNER) --at fast=$(FAST)
 
 # BLOCK BENCHES
 # No row reads these, so signoff run leaves them out. They show each block alone at one corner.

@@ -213,3 +213,60 @@ At sf_n40C_1v62 fast the strobe 5.8 mV below vth was still counted for one produ
 - **Short reference pulse.** A reference precharge pulse of two short inverters, meant to take the ramp
   delay off the fast range, left the reference node above vth and raised the de-integration step from
   0.116 to 0.135 count at tt fast. The reference pulse is long again.
+
+### After
+
+`signoff sim signoff/cim_column.toml offset --corner C --at fast=F` and `signoff sim
+signoff/cim_column.toml conv --corner C --at fast=F` at the commit that carries this section (cancel for
+12 clocks, trim 7), schematic. Start, keep, de-integration and B are in counts at zero products. κ is g
+over the DC ratio of the `keepalive` bench at 1.0 V at the same corner and range. The offset bench's codes
+are for 0, 1 and 16 products, the conv bench's for 1, 16, 0, 15 and 8 (expected 2 32 0 30 16).
+
+| Corner | Range | Start | Keep | De-integration | B | g | κ | Offset bench | Conv bench |
+|---|---|---|---|---|---|---|---|---|---|
+AFTER_TABLE
+
+Leakage adds at most 0.02 count (above). The comparator is the remaining part, marked here as today's
+circuit. Its lag on the falling ramp is bounded by the strobes of these runs and the earlier ones: a strobe
+counted below vth gives the lower bound, one not counted the upper bound.
+
+| Corner (fast range) | Lag, today's comparator (mV) | In counts |
+|---|---|---|
+| tt_27C_1v80 | 0.9 to 3.2 | 0.05 to 0.17 |
+| ss_n40C_1v62 | 6.3 to 7.9 (third strobe) | 0.37 to 0.46 |
+| sf_n40C_1v62 | 10.6 to 12.0 (third strobe), 13.6 to 15.3 (33rd strobe) | 0.56 to 0.80 |
+| ff_125C_1v98, fs_125C_1v62 | under 2.3, at least 1.6 at fs | under 0.12 |
+
+In the low-power range the ramp is four times slower and every corner's lag is under 3.4 mV (0.18 count),
+with no strobe below vth counted. So the effective offset b = B + lag lies within 0.05 to 0.75 count at
+every corner in the low-power range (0.52 to 0.56 plus at most 0.18). At the warm corners in the fast range
+it is 0.59 to 0.60 plus a lag of 0.05 to 0.17 at tt, so up to 0.77 if tt's lag sits at its upper bound. When cold in the fast range today's comparator takes it to 1.0 to
+1.1 (ss) and 1.2 to 1.4 (sf), and one product reads 3 there. This is the comparator's lag, not a part of
+B, and it is the open item for the comparator's redesign: with B as it is now, a lag of at most 0.09 count
+(1.5 mV on the fast ramp at ss, where a count is 17 mV) at every corner keeps b inside the window.
+
+At typical b = 0.64 to 0.76 (B = 0.59 plus the lag) and κ = 0.9838, so (1 − b/32)/κ = 0.992 to 0.996,
+inside 0.990 to 1.000.
+Trim 7 stays the lowest setting that reads 32 for 16 products at tt_27C_1v80 fast: B(16) is 32.10 at
+trim 7, and one trim step moves it by 0.35 count (mirror bench steps of 1.08 to 1.09 %), so trim 6 reads
+31.75 plus a lag of at most 0.17.
+
+g is 0.9821 to 0.9842 at every corner and range except ss_n40C_1v62 fast, where it is 0.9899 (+0.65 %
+against typical) and ss low power 0.9863 (+0.28 %). The DC ratio there is 0.9988, so the excess is in
+κ. About 0.2 % of it is the MIM capacitor, which is high at that corner (a count of 17.05 mV), so the
+col and cancel nodes take a smaller share. The rest is a step at the end of a full-scale integration
+that grows with vint (0.32 count at 16 products against 0.12 at one). It is there in the integrator bench
+too (0.10 count more at 16 products than at one, against 0.02 at tt) and did not go away with half-size
+dummy switches on vint, which moved every corner alike. Its cause is still open.
+
+### Open
+
+- Comparator lag when cold in the fast range (above). The cold fast corners read 3 for one product with
+  today's comparator.
+- g at ss_n40C_1v62 fast, 0.15 % outside the ±0.5 % band.
+- The low-power supply current at typical is 28.28 uA (conv bench, tt_27C_1v80, fast=0), down from 28.6.
+  These changes add no bias current. The 28 uA target rests on the comparator's redesign.
+- κ itself: the col and cancel nodes' 1.6 % stays, and the offset places the trim around it. A smaller
+  col node (the mirror cascode drain is most of it) would let the offset come down by the same share.
+- The integrator bench's injection figures now include the delay of the precharge pulse (the column enters
+  vint 0.9 to 1.5 ns after int_en), so they read as timing plus charge, and the offset bench splits them.
