@@ -175,10 +175,12 @@ At sf_n40C_1v62 fast the strobe 5.8 mV below vth was still counted for one produ
 
 ### Causes and fixes
 
-- **Column dump level.** The column dump sat one lvt VSG above vth, from 0.55 V above it when cold to
-  0.08 V below it at fs, 125 C, low power (`leakage` bench operating point). Make-before-break then shared
-  the col and dump charge with vint. The integrator bench with the follower's gate moved by ±0.2 V gave
-  0.43 count per volt at tt, so the start step ran from +0.37 count (sf, −40 C) to −0.04 (fs, 125 C). Fix:
+- **Column dump level.** The column dump sat one lvt VSG above vth: 0.32 V above it at tt with one
+  product and 0.45 V with 16 (integrator bench, fast=1), more when cold, and 0.08 V below it at fs, 125 C,
+  low power with the keep-alive alone (operating point of the leakage deck). Make-before-break then
+  shared the col and dump charge with vint. The integrator bench with the follower's gate moved by
+  ±0.2 V gave 0.43 count per volt at tt, so the start step ran from +0.37 count (sf, −40 C) to −0.04
+  (fs, 125 C). Fix:
   each steered node (col, ref, can) is now pulled to vth by an lvt switch for a 0.9 ns pulse before it
   joins vint, and leaves vint break-before-make, so the dump levels no longer reach vint. The start step is
   now −0.06 to +0.03 count everywhere.
@@ -204,12 +206,14 @@ At sf_n40C_1v62 fast the strobe 5.8 mV below vth was still counted for one produ
   with their charge, 1.6 % of the signal. The mirror's output resistance costs under 0.1 % over the
   ramp (`keepalive` bench, 0.7 against 1.37 V). Since the trim stops at the first setting where
   32g + b reaches 32, the offset sets where the trimmed ratio lands, (1 − b/32)/κ.
-- **Cancel clocks.** With the precharge in place B fell to 0.37 (14 cancel clocks), trim 7 read 31 and
-  trim 8 32 at tt fast (offset bench), and at trim 8 the typical (1 − b/32)/κ came to 1.000 to 1.003. With 13 clocks (B = 0.41 to 0.53) trim 7 read 32 at tt fast by
-  0.03 count, and the conv bench at tt_27C_1v80, fast=0 read 29 for 15 products and 31 for 16, because
-  the low-power range's offset is lower by the fast range's ramp delay and comparator lag. The sequencer
-  now runs the cancel for 12 clocks (from the third integration clock), which adds a quarter count
-  against 14.
+- **Cancel clocks.** With the precharge in place B fell to 0.37 (14 cancel clocks). Trim 7 then read
+  31 and trim 8 read 32 at tt fast (offset bench), and at trim 8 the typical (1 − b/32)/κ came to 1.000
+  to 1.003, at the edge of its band. With 13 clocks (B = 0.41 to 0.53) trim 7 read 32 at tt fast by
+  only 0.03 count, and the conv bench at tt_27C_1v80, fast=0 read 29 for 15 products and 31 for 16. The
+  low-power range's offset is lower than the fast range's by the fast range's ramp delay and comparator
+  lag, so a trim that only just reads 32 in the fast range leaves the low-power sums short. The
+  sequencer now runs the cancel for 12 clocks (from the third integration clock), a quarter count more
+  offset than 14.
 - **Short reference pulse.** A reference precharge pulse of two short inverters, meant to take the ramp
   delay off the fast range, left the reference node above vth and raised the de-integration step from
   0.116 to 0.135 count at tt fast. The reference pulse is long again.
@@ -237,17 +241,17 @@ counted below vth gives the lower bound, one not counted the upper bound.
 | sf_n40C_1v62 | 10.6 to 12.0 (third strobe), 13.6 to 15.3 (33rd strobe) | 0.56 to 0.80 |
 | ff_125C_1v98, fs_125C_1v62 | under 2.3, at least 1.6 at fs | under 0.12 |
 
-In the low-power range the ramp is four times slower and every corner's lag is under 3.4 mV (0.18 count),
-with no strobe below vth counted. So the effective offset b = B + lag lies within 0.05 to 0.75 count at
-every corner in the low-power range (0.52 to 0.56 plus at most 0.18). At the warm corners in the fast range
-it is 0.59 to 0.60 plus a lag of 0.05 to 0.17 at tt, so up to 0.77 if tt's lag sits at its upper bound. When cold in the fast range today's comparator takes it to 1.0 to
-1.1 (ss) and 1.2 to 1.4 (sf), and one product reads 3 there. This is the comparator's lag, not a part of
+In the low-power range the ramp is four times slower. No strobe below vth was counted there, and where a
+strobe came close (tt, ff, sf, fs) the lag is under 3.1 mV (0.14 count). So the effective offset b = B + lag lies within 0.05 to
+0.75 count at every corner in the low-power range (0.52 to 0.56 plus at most 0.14 where it was bounded). At the warm corners in
+the fast range it is 0.59 to 0.60 plus a lag of 0.05 to 0.17 at tt, so up to 0.77 if tt's lag sits at its
+upper bound. When cold in the fast range today's comparator takes it to 1.0 to 1.1 (ss) and 1.2 to 1.4
+(sf), and one product reads 3 there. This is the comparator's lag, not a part of
 B, and it is the open item for the comparator's redesign: with B as it is now, a lag of at most 0.09 count
 (1.5 mV on the fast ramp at ss, where a count is 17 mV) at every corner keeps b inside the window.
 
 At typical b = 0.64 to 0.76 (B = 0.59 plus the lag) and κ = 0.9838, so (1 − b/32)/κ = 0.992 to 0.996,
-inside 0.990 to 1.000.
-Trim 7 stays the lowest setting that reads 32 for 16 products at tt_27C_1v80 fast: B(16) is 32.10 at
+inside 0.990 to 1.000. Trim 7 stays the lowest setting that reads 32 for 16 products at tt_27C_1v80 fast: B(16) is 32.10 at
 trim 7, and one trim step moves it by 0.35 count (mirror bench steps of 1.08 to 1.09 %), so trim 6 reads
 31.75 plus a lag of at most 0.17.
 
