@@ -231,13 +231,13 @@ are for 0, 1 and 16 products, the conv bench's for 1, 16, 0, 15 and 8 (expected 
 | tt_27C_1v80 | fast | −0.03 | 0.51 | +0.11 | 0.59 | 0.9835 | 0.9838 | 0 2 32 | 2 32 0 30 16 |
 | tt_27C_1v80 | low power | −0.02 | 0.50 | +0.06 | 0.53 | 0.9833 | 0.9834 | 0 2 32 | 2 32 0 30 16 |
 | ss_n40C_1v62 | fast | +0.02 | 0.50 | +0.13 | 0.66 | 0.9899 | 0.9911 | 0 3 32 | 3 32 0 30 16 |
-| ss_n40C_1v62 | low power | +0.01 | 0.50 | +0.05 | 0.56 | 0.9863 | 0.9884 | 0 2 32 | not run |
-| ff_125C_1v98 | fast | −0.05 | 0.51 | +0.13 | 0.59 | 0.9834 | 0.9829 | 0 2 32 | not run |
-| ff_125C_1v98 | low power | −0.04 | 0.51 | +0.08 | 0.54 | 0.9839 | 0.9823 | 0 2 32 | not run |
-| sf_n40C_1v62 | fast | −0.02 | 0.50 | +0.13 | 0.61 | 0.9832 | 0.9847 | 0 3 32 | running |
-| sf_n40C_1v62 | low power | −0.02 | 0.50 | +0.05 | 0.53 | 0.9819 | 0.9844 | 0 2 31 | running |
-| fs_125C_1v62 | fast | −0.06 | 0.51 | +0.15 | 0.60 | 0.9821 | 0.9823 | 0 2 32 | not run |
-| fs_125C_1v62 | low power | −0.05 | 0.50 | +0.07 | 0.52 | 0.9842 | 0.9841 | 0 2 32 | running |
+| ss_n40C_1v62 | low power | +0.01 | 0.50 | +0.05 | 0.56 | 0.9863 | 0.9884 | 0 2 32 | not run in time |
+| ff_125C_1v98 | fast | −0.05 | 0.51 | +0.13 | 0.59 | 0.9834 | 0.9829 | 0 2 32 | 2 32 0 30 16 |
+| ff_125C_1v98 | low power | −0.04 | 0.51 | +0.08 | 0.54 | 0.9839 | 0.9823 | 0 2 32 | not run in time |
+| sf_n40C_1v62 | fast | −0.02 | 0.50 | +0.13 | 0.61 | 0.9832 | 0.9847 | 0 3 32 | 3 32 0 30 16 |
+| sf_n40C_1v62 | low power | −0.02 | 0.50 | +0.05 | 0.53 | 0.9819 | 0.9844 | 0 2 31 | 2 31 0 30 16 |
+| fs_125C_1v62 | fast | −0.06 | 0.51 | +0.15 | 0.60 | 0.9821 | 0.9823 | 0 2 32 | 2 32 0 30 16 |
+| fs_125C_1v62 | low power | −0.05 | 0.50 | +0.07 | 0.52 | 0.9842 | 0.9841 | 0 2 32 | 2 32 0 30 16 |
 
 Leakage adds at most 0.02 count (above). The comparator is the remaining part, marked here as today's
 circuit. Its lag on the falling ramp is bounded by the strobes of these runs and the earlier ones: a strobe
@@ -274,8 +274,11 @@ dummy switches on vint, which moved every corner alike. Its cause is still open.
 
 ### Open
 
-- Comparator lag when cold in the fast range (above). The cold fast corners read 3 for one product with
-  today's comparator.
+- Comparator lag when cold in the fast range (above). The conv bench at ss_n40C_1v62 and sf_n40C_1v62,
+  fast=1 reads 3 for one product with today's comparator. Every other conv code that ran is exact below
+  full scale, and full scale reads 31 (sf, low power) or 32.
+- The conv bench at ss_n40C_1v62 and ff_125C_1v98 low power, and the pattern bench, were not run on the
+  final circuit. The offset bench reads 0, 2 and 32 for 0, 1 and 16 products at both.
 - g at ss_n40C_1v62 fast, 0.15 % outside the ±0.5 % band.
 - The low-power supply current at typical is 28.28 uA (conv bench, tt_27C_1v80, fast=0), down from 28.6.
   These changes add no bias current. The 28 uA target rests on the comparator's redesign.
