@@ -264,7 +264,7 @@ inside 0.990 to 1.000. Trim 7 stays the lowest setting that reads 32 for 16 prod
 trim 7, and one trim step moves it by 0.35 count (mirror bench steps of 1.08 to 1.09 %), so trim 6 reads
 31.75 plus a lag of at most 0.17.
 
-g is 0.9821 to 0.9842 at every corner and range except ss_n40C_1v62 fast, where it is 0.9899 (+0.65 %
+g is 0.9819 to 0.9842 at every corner and range except ss_n40C_1v62 fast, where it is 0.9899 (+0.65 %
 against typical) and ss low power 0.9863 (+0.28 %). The DC ratio there is 0.9988, so the excess is in
 κ. About 0.2 % of it is the MIM capacitor, which is high at that corner (a count of 17.05 mV), so the
 col and cancel nodes take a smaller share. The rest is a step at the end of a full-scale integration
