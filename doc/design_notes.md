@@ -277,8 +277,9 @@ dummy switches on vint, which moved every corner alike. Its cause is still open.
 - Comparator lag when cold in the fast range (above). The conv bench at ss_n40C_1v62 and sf_n40C_1v62,
   fast=1 reads 3 for one product with today's comparator. Every other conv code that ran is exact below
   full scale, and full scale reads 31 (sf, low power) or 32.
-- The conv bench at ss_n40C_1v62 and ff_125C_1v98 low power, and the pattern bench, were not run on the
-  final circuit. The offset bench reads 0, 2 and 32 for 0, 1 and 16 products at both.
+- The conv bench at ss_n40C_1v62 and ff_125C_1v98 low power was not run on the final circuit, and the
+  pattern bench only at tt_27C_1v80 fast, where it reads 14 10 4 18 6 12, all exact. The offset bench
+  reads 0, 2 and 32 for 0, 1 and 16 products at both of those low-power corners.
 - g at ss_n40C_1v62 fast, 0.15 % outside the ±0.5 % band.
 - The low-power supply current at typical is 28.28 uA (conv bench, tt_27C_1v80, fast=0), down from 28.6.
   These changes add no bias current. The 28 uA target rests on the comparator's redesign.
