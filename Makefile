@@ -6,7 +6,7 @@ FAST ?= 1
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer layout unit signoff test conv blocks crossings clean
+.PHONY: all sequencer layout unit signoff test conv offset blocks crossings clean
 
 all: sequencer layout
 
@@ -43,6 +43,10 @@ test: all unit signoff
 # ONE TYPICAL CONVERSION
 conv: all
 	$(SIGNOFF) sim signoff/cim_column.toml conv --corner $(CORNER) --at fast=$(FAST)
+
+# OFFSET AND GAIN OF ONE CORNER
+offset: all
+	$(SIGNOFF) sim signoff/cim_column.toml offset keepalive --corner $(CORNER) --at fast=$(FAST)
 
 # BLOCK BENCHES
 # They show each block alone at one corner, nominal devices only.

@@ -63,6 +63,13 @@ module sequencer (
         settling <= 1'b0;
         rst_int  <= 1'b0;
         int_en   <= 1'b1;
+      end
+
+      // The cancel stack runs from the third to the fourteenth integration clock, 12 clocks
+      // against the keep-alive's 16. The half count of offset that is left places the trim,
+      // which stops at the first setting where 32g + b reaches 32, half a step above the
+      // integrator's 1.6 % gain deficit.
+      if (int_en && timer == 4'd1) begin
         can_en   <= 1'b1;
       end
 

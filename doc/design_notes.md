@@ -383,3 +383,155 @@ Each figure is the worst over both ranges and over the bench's cases.
   read the same.
 - The integrator bench drives the capacitor from its own bench currents, so its peak does not include the
   mirror's gain at the top of the range. The column's own top at the low-MIM crossing needs the conv bench.
+
+## Offset and gain over the corners
+
+The code is floor(2k·g + b). We read b and g from vint in a short whole-column deck, benches/offset.sp
+(bench `offset`, read by no row): three conversions of 0, 1 and 16 products with all-ones weights set by
+`.ic`, the sequencer and comparator included. Each phase of vint is fitted by a straight line and the lines
+are compared at the clock edges, in counts of the 16-product de-integration slope. B is the de-integration
+line at the clock edge where de-integration starts, less vth, so it holds every part of the offset except
+the comparator's, and g = (B(16) − B(1))/30. Its parts are:
+
+- start: the step at the start of integration (reset release, steering and precharge, and the delay of
+  the column's entry, which shows as a negative step growing with k),
+- keep: the keep-alive against the cancel stack over the 16 clocks, with the cancel's own edges,
+- de-integration: the step at the start of de-integration, including the delay of the ramp after the
+  clock edge (sequencer and precharge pulse, 0.05 count per ns in the fast range, a quarter of that in
+  the low-power range),
+- leakage into vint, from benches/leakage.sp (bench `leakage`),
+- the comparator's offset and lag, from the strobes of the conversions (vint at the last strobe counted
+  and the first one not counted).
+
+κ is g over the DC current ratio at the same trim. The ratio comes from benches/keepalive.sp (bench
+`keepalive`), which reads the column against the reference with the gain bench's formula on the nominal
+device at 0.7, 1.0 and 1.37 V, and also gives the keep-alive and cancel currents in units.
+
+### Before
+
+`signoff sim signoff/cim_column.toml offset --corner C --at fast=F` on the circuits of 6f270ab (cancel for
+14 clocks, trim 7), schematic.
+
+| Corner | Range | Start | Keep | De-integration | B | g |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | fast | +0.25 | 0.26 | +0.18 | 0.68 | 0.9827 |
+| tt_27C_1v80 | low power | +0.23 | 0.25 | +0.16 | 0.64 | 0.9820 |
+| sf_n40C_1v62 | fast | +0.37 | 0.23 | +0.15 | 0.75 | 0.9752 |
+| fs_125C_1v62 | low power | −0.04 | −0.05 | +0.08 | −0.01 | 0.9859 |
+
+At sf_n40C_1v62 fast the strobe 5.8 mV below vth was still counted for one product, and the code read 3.
+
+### Causes and fixes
+
+- **Column dump level.** The column dump sat one lvt VSG above vth: 0.32 V above it at tt with one
+  product and 0.45 V with 16 (integrator bench, fast=1), more when cold, and 0.08 V below it at fs, 125 C,
+  low power with the keep-alive alone (operating point of the leakage deck). Make-before-break then
+  shared the col and dump charge with vint. The integrator bench with the follower's gate moved by
+  ±0.2 V gave 0.43 count per volt at tt, so the start step ran from +0.37 count (sf, −40 C) to −0.04
+  (fs, 125 C). Fix:
+  each steered node (col, ref, can) is now pulled to vth by an lvt switch for a 0.9 ns pulse before it
+  joins vint, and leaves vint break-before-make, so the dump levels no longer reach vint. The start step is
+  now −0.06 to +0.03 count everywhere.
+- **Reference and cancel dump level.** dump_n sits one VGS below vdd, 0.9 to 1.5 V over the corners. The
+  reference joining vint at de-integration brought 0.15 to 0.18 count, more at 1.98 V. Fixed by the same
+  precharge.
+- **Keep-alive weak when hot.** The trim-gate switches of the mirror (pfet_01v8, L = 0.15, off with
+  VSG = 0) leaked about 35 nA at fs, 125 C into the mirror input, so the column delivered 0.853 units at
+  zero products in the low-power range (`keepalive` bench, fs_125C_1v62, fast=0), and the keep-alive
+  against the cancel gave −0.05 count in place of +0.25. Fix: those switches are 0.42/1 (1.012 units).
+- **Mirror ratio at the skewed corners.** The kit shifts each corner's threshold by a factor that depends
+  on the instance width (0.028·7/w in delvto). Fingered main devices (w = 28.8 and 31.2 um) and single
+  2.4 um trim units therefore moved apart: at trim 7 the mirror bench read 0.9913 at sf, −40 C with vcp at
+  its in-circuit 0.64 V, against 1.0005 at tt, and 1.0067 at fs, 125 C. Fix: every main unit is its own
+  2.4/0.5 instance, like the trim units. Trim 7 then reads 0.9996 (sf), 1.0005 (tt), 1.0008 (fs) and
+  1.0011 (ff), mirror bench, fast=1.
+- **Leakage into vint is small.** `leakage` bench at fs_125C_1v62, fast=0: +22 pA at 0.70 V and +20 pA
+  at 1.00 V (n-well junctions against the lvt NMOS junctions), −0.74 nA at 1.37 V, where the column PMOS
+  conducts below threshold with VSG = vint − vdd = −0.25 V. Even if the worst of them lasted a whole
+  low-power conversion it would be 0.02 count. At ff_125C_1v98 the worst is +22 pA, at tt −5 pA.
+- **Gain deficit κ.** κ is about 0.984 at tt and was not removed. The col node (about 110 fF of mirror
+  cascode drain, steering and wiring) and the cancel node (about 35 fF) ride up with vint and leave it
+  with their charge, 1.6 % of the signal. The mirror's output resistance costs under 0.1 % over the
+  ramp (`keepalive` bench, 0.7 against 1.37 V). Since the trim stops at the first setting where
+  32g + b reaches 32, the offset sets where the trimmed ratio lands, (1 − b/32)/κ.
+- **Cancel clocks.** With the precharge in place B fell to 0.37 (14 cancel clocks). Trim 7 then read
+  31 and trim 8 read 32 at tt fast (offset bench), and at trim 8 the typical (1 − b/32)/κ came to 1.000
+  to 1.003, at the edge of its band. With 13 clocks (B = 0.41 to 0.53) trim 7 read 32 at tt fast by
+  only 0.03 count, and the conv bench at tt_27C_1v80, fast=0 read 29 for 15 products and 31 for 16. The
+  low-power range's offset is lower than the fast range's by the fast range's ramp delay and comparator
+  lag, so a trim that only just reads 32 in the fast range leaves the low-power sums short. The
+  sequencer now runs the cancel for 12 clocks (from the third integration clock), a quarter count more
+  offset than 14.
+- **Short reference pulse.** A reference precharge pulse of two short inverters, meant to take the ramp
+  delay off the fast range, left the reference node above vth and raised the de-integration step from
+  0.116 to 0.135 count at tt fast. The reference pulse is long again.
+
+### After
+
+`signoff sim signoff/cim_column.toml offset --corner C --at fast=F` and `signoff sim
+signoff/cim_column.toml conv --corner C --at fast=F` at the commit that carries this section (cancel for
+12 clocks, trim 7), schematic. Start, keep, de-integration and B are in counts at zero products. κ is g
+over the DC ratio of the `keepalive` bench at 1.0 V at the same corner and range. The offset bench's codes
+are for 0, 1 and 16 products, the conv bench's for 1, 16, 0, 15 and 8 (expected 2 32 0 30 16).
+
+| Corner | Range | Start | Keep | De-integration | B | g | κ | Offset bench | Conv bench |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | fast | −0.03 | 0.51 | +0.11 | 0.59 | 0.9835 | 0.9838 | 0 2 32 | 2 32 0 30 16 |
+| tt_27C_1v80 | low power | −0.02 | 0.50 | +0.06 | 0.53 | 0.9833 | 0.9834 | 0 2 32 | 2 32 0 30 16 |
+| ss_n40C_1v62 | fast | +0.02 | 0.50 | +0.13 | 0.66 | 0.9899 | 0.9911 | 0 3 32 | 3 32 0 30 16 |
+| ss_n40C_1v62 | low power | +0.01 | 0.50 | +0.05 | 0.56 | 0.9863 | 0.9884 | 0 2 32 | not run in time |
+| ff_125C_1v98 | fast | −0.05 | 0.51 | +0.13 | 0.59 | 0.9834 | 0.9829 | 0 2 32 | 2 32 0 30 16 |
+| ff_125C_1v98 | low power | −0.04 | 0.51 | +0.08 | 0.54 | 0.9839 | 0.9823 | 0 2 32 | not run in time |
+| sf_n40C_1v62 | fast | −0.02 | 0.50 | +0.13 | 0.61 | 0.9832 | 0.9847 | 0 3 32 | 3 32 0 30 16 |
+| sf_n40C_1v62 | low power | −0.02 | 0.50 | +0.05 | 0.53 | 0.9819 | 0.9844 | 0 2 31 | 2 31 0 30 16 |
+| fs_125C_1v62 | fast | −0.06 | 0.51 | +0.15 | 0.60 | 0.9821 | 0.9823 | 0 2 32 | 2 32 0 30 16 |
+| fs_125C_1v62 | low power | −0.05 | 0.50 | +0.07 | 0.52 | 0.9842 | 0.9841 | 0 2 32 | 2 32 0 30 16 |
+
+Leakage adds at most 0.02 count (above). The comparator is the remaining part, marked here as today's
+circuit. Its lag on the falling ramp is bounded by the strobes of these runs and the earlier ones: a strobe
+counted below vth gives the lower bound, one not counted the upper bound.
+
+| Corner (fast range) | Lag, today's comparator (mV) | In counts |
+|---|---|---|
+| tt_27C_1v80 | 0.9 to 3.2 | 0.05 to 0.17 |
+| ss_n40C_1v62 | 6.3 to 7.9 (third strobe) | 0.37 to 0.46 |
+| sf_n40C_1v62 | 10.6 to 12.0 (third strobe), 13.6 to 15.3 (33rd strobe) | 0.56 to 0.80 |
+| ff_125C_1v98, fs_125C_1v62 | under 2.3, at least 1.6 at fs | under 0.12 |
+
+In the low-power range the ramp is four times slower. No strobe below vth was counted there, and where a
+strobe came close (tt, ff, sf, fs) the lag is under 3.1 mV (0.14 count). So the effective offset b = B + lag lies within 0.05 to
+0.75 count at every corner in the low-power range (0.52 to 0.56 plus at most 0.14 where it was bounded). At the warm corners in
+the fast range it is 0.59 to 0.60 plus a lag of 0.05 to 0.17 at tt, so up to 0.77 if tt's lag sits at its
+upper bound. When cold in the fast range today's comparator takes it to 1.0 to 1.1 (ss) and 1.2 to 1.4
+(sf), and one product reads 3 there. This is the comparator's lag, not a part of
+B, and it is the open item for the comparator's redesign: with B as it is now, a lag of at most 0.09 count
+(1.5 mV on the fast ramp at ss, where a count is 17 mV) at every corner keeps b inside the window.
+
+At typical b = 0.64 to 0.76 (B = 0.59 plus the lag) and κ = 0.9838, so (1 − b/32)/κ = 0.992 to 0.996,
+inside 0.990 to 1.000. Trim 7 stays the lowest setting that reads 32 for 16 products at tt_27C_1v80 fast: B(16) is 32.10 at
+trim 7, and one trim step moves it by 0.35 count (mirror bench steps of 1.08 to 1.09 %), so trim 6 reads
+31.75 plus a lag of at most 0.17.
+
+g is 0.9819 to 0.9842 at every corner and range except ss_n40C_1v62 fast, where it is 0.9899 (+0.65 %
+against typical) and ss low power 0.9863 (+0.28 %). The DC ratio there is 0.9988, so the excess is in
+κ. About 0.2 % of it is the MIM capacitor, which is high at that corner (a count of 17.05 mV), so the
+col and cancel nodes take a smaller share. The rest is a step at the end of a full-scale integration
+that grows with vint (0.32 count at 16 products against 0.12 at one). It is there in the integrator bench
+too (0.10 count more at 16 products than at one, against 0.02 at tt) and did not go away with half-size
+dummy switches on vint, which moved every corner alike. Its cause is still open.
+
+### Open
+
+- Comparator lag when cold in the fast range (above). The conv bench at ss_n40C_1v62 and sf_n40C_1v62,
+  fast=1 reads 3 for one product with today's comparator. Every other conv code that ran is exact below
+  full scale, and full scale reads 31 (sf, low power) or 32.
+- The conv bench at ss_n40C_1v62 and ff_125C_1v98 low power was not run on the final circuit, and the
+  pattern bench only at tt_27C_1v80 fast, where it reads 14 10 4 18 6 12, all exact. The offset bench
+  reads 0, 2 and 32 for 0, 1 and 16 products at both of those low-power corners.
+- g at ss_n40C_1v62 fast, 0.15 % outside the ±0.5 % band.
+- The low-power supply current at typical is 28.28 uA (conv bench, tt_27C_1v80, fast=0), down from 28.6.
+  These changes add no bias current. The 28 uA target rests on the comparator's redesign.
+- κ itself: the col and cancel nodes' 1.6 % stays, and the offset places the trim around it. A smaller
+  col node (the mirror cascode drain is most of it) would let the offset come down by the same share.
+- The integrator bench's injection figures now include the delay of the precharge pulse (the column enters
+  vint 0.9 to 1.5 ns after int_en), so they read as timing plus charge, and the offset bench splits them.
