@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by hand calculation on concrete cases at the worst
 corner. The table keeps each finding that held, its fix and the run that covers it. The later cases (S1 to
 S3) come from a second reading of the plan and were checked against the first transistor-level circuits.
+C1 to C6 come from a reading of the first transistor-level column, its benches and records, checked by hand
+and with single-block runs.
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +101,54 @@ S3) come from a second reading of the plan and were checked against the first tr
      - The cancel stack is steered into the integrator for 14 of the 16 integration clocks, which adds a
        quarter count to every sum. Zero keeps 0.75 count of margin and the trimmed g centres near 1.00.
      - sequencer timing (can_en), conv bench codes
+   * - C1
+     - The conversion's offset b wandered over the corners: 0.56 count at tt_27C_1v80 fast, 0.60 at
+       sf_n40C_1v62 fast and -0.05 at fs_125C_1v62 low power, read from vint at the end of integration.
+       The comparator's lag on the falling ramp added up to 0.4 count when cold. Longer sequences read
+       one count low on every sum at the hot low-power corner and one high on some sums cold.
+     - serious
+     - The column, reference and cancel nodes are precharged to vth before they join vint, so the dump
+       levels no longer add charge. The mirror's trim-gate switches are long, so they no longer leak
+       into the mirror input when hot and starve the keep-alive. Every main mirror unit is its own
+       instance, like the trim legs. The cancel stack runs for 12 of the 16 integration clocks. The
+       comparator's lag no longer follows the corner (C5).
+     - offset table in doc/design_notes.md (Offset and gain over the corners); conv and pattern codes
+       at every corner in both ranges, code_error and function_corners rows
+   * - C2
+     - The trimmed ratio lies between (1 - b/32)/kappa and 1.1 % above it, with kappa the share of the DC
+       current ratio that the conversion keeps (0.985). Moving b by half a count or kappa by 1 % moves
+       the trimmed row by 1.6 % or 1 %.
+     - serious
+     - b and kappa at typical are chosen together so that (1 - b/32)/kappa lies between 0.990 and 1.000,
+       and both are recorded. The trim is found in the fast range and applied in both.
+     - offset table (b and kappa at typical); the trim bench and gain_error_trimmed row are pending
+       until the model's trim routine is built
+   * - C3
+     - The ss corner runs with the MIM high. Slow cold transistors with a low MIM make a count of
+       22.3 mV and lift the integrator top to about 1.44 V, where the mirror ratio falls 1.1 to 1.7 %.
+     - moderate
+     - The crossings are run: ss with res and cap low, ff with them high, ss cold at 1.62 V and ff hot
+       at 1.62 V.
+     - crossing table in doc/design_notes.md, `make crossings`
+   * - C4
+     - With zero products only the keep-alive stack flows, the cascode's gm halves and the clamp keeps
+       58.1 degrees at ff_125C_1v98 low power before the drawn bitline adds its capacitance.
+     - moderate
+     - The clamp holds 55 degrees at zero products on the extracted core.
+     - clamp_loop bench prints pm0_deg, row clamp_phase_margin_zero (our own), extracted core
+   * - C5
+     - The comparator's preamplifier current came from a PMOS with its gate on vss, 5.8 to 12.5 uA over
+       the corners and a third of the low-power supply current.
+     - moderate
+     - The preamplifier runs from one vbp unit of 0.5 uA mirrored to a 6 uA tail, with poly loads, so
+       its current and time constant no longer follow supply and process. Only the latch is gated by
+       deint_en, because switching the preamplifier pulled vint down by 0.4 count at each turn-on.
+     - strongarm bench at the corners, row comparator_offset (our own), supply_current_low_power row
+   * - C6
+     - Threshold mismatch turns into gain error through gm/I, which goes as 1/T in weak inversion, so a
+       sample trimmed at 27 C drifts by about +1.5 % cold and -1.3 % hot, while the drift row runs only
+       the nominal sample.
+     - moderate
+     - The model carries the temperature dependence of the mismatch residual and reports the drift over
+       the 20 samples.
+     - model bench and trim bench, pending until the Python model is built

@@ -7,7 +7,7 @@ apt-get update -qq
 apt-get install -y -qq make python3 python3-pytest >/dev/null
 
 # TOOLS THAT COME WITH THE MACHINE
-for tool in ngspice yosys iverilog magic signoff; do
+for tool in ngspice yosys iverilog magic netgen klayout signoff; do
     if ! command -v "$tool" >/dev/null; then
         echo "missing tool: $tool" >&2
         exit 1

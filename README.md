@@ -22,32 +22,44 @@ iref -> replica_bias (range) -> vb -+-> 16 bit cells + keep-alive -> bl -> colum
 
 ## Results
 
-All figures below come from the schematic (transistor-level SPICE with estimated wire loads, no layout yet),
-from one run of `signoff run signoff/cim_column.toml` at commit e2b3e88. Each is the worst over the five corners
-(tt_27C_1v80, ss_n40C_1v62, ff_125C_1v98, sf_n40C_1v62, fs_125C_1v62) and both ranges unless it says otherwise.
+All figures below come from one run of `signoff run signoff/cim_column.toml` at commit c03f0cc (35.9 minutes
+wall on 8 cores). column_core is simulated from its drawn layout, extracted with capacitance only by Magic,
+and every other block from its transistor schematic with estimated wire loads. Each figure is the worst over
+the five corners (tt_27C_1v80, ss_n40C_1v62, ff_125C_1v98, sf_n40C_1v62, fs_125C_1v62) and both ranges unless
+it says otherwise. The drawn core's own row comes from `signoff run signoff/column_core.toml` at 8a43153,
+which ended SIGNOFF PASS (no DRC error, LVS match, planted fault caught).
 
 | Figure | Specification | Result | Worst at |
 |---|---|---|---|
-| Bitline deviation from its 8-cell value, 1 to 16 cells | at most 10 mV | 1.10 mV | fs_125C_1v62, fast |
-| Clamp loop phase margin, 1 to 16 cells | at least 55 deg | 67.6 deg | ff_125C_1v98, low power |
-| Code error at 0, 1, 8, 15 and 16 products (trim 7) | at most 1 count | 1 count | ss, sf, ff, fs |
+| Bitline deviation from its 8-cell value, 1 to 16 cells (column) | at most 10 mV | 1.10 mV | fs_125C_1v62, fast |
+| Bitline deviation, drawn core alone (column_core) | at most 10 mV | 1.10 mV | ff and fs at 125 C, fast |
+| Clamp loop phase margin, 1 to 16 cells | at least 55 deg | 70.0 deg | ff_125C_1v98, low power |
+| Clamp loop phase margin, zero products (our own row) | at least 55 deg | 61.4 deg | ff_125C_1v98, low power |
+| Code error at 0, 1, 8, 15 and 16 products (trim 7) | at most 1 count | 1 count | sf_n40C_1v62, low power, 16 products read 31 |
 | Conversion time, full scale, fast | at most 1.2 us | 1.121 us | ss_n40C_1v62 |
 | Conversion time, full scale, low power | at most 4.8 us | 4.481 us | ss_n40C_1v62 |
-| Supply current at full activity, fast (typical) | at most 120 uA | 74.3 uA | tt_27C_1v80 |
-| Supply current at full activity, low power (typical) | at most 35 uA | 28.6 uA | tt_27C_1v80 |
-| Written pattern read as dot products, typical, both ranges | at most 1 count | 0 count | tt_27C_1v80 |
-| Written pattern read as dot products, every corner, fast | at most 1 count | 1 count | ss_n40C_1v62 |
-| Gain error before trim, mean ± 3 sigma of 20 samples (typical) | within ±8 % | -5.6 % to +4.7 % | low power |
+| Supply current at full activity, fast (typical) | at most 120 uA | 72.4 uA | tt_27C_1v80 |
+| Supply current at full activity, low power (typical) | at most 35 uA | 25.2 uA | tt_27C_1v80 |
+| Written pattern read as dot products, typical, both ranges | at most 1 count | 0 count | |
+| Written pattern read as dot products, every corner, fast | at most 1 count | 0 count | |
+| Gain error before trim, mean ± 3 sigma of 20 samples (typical) | within ±8 % | -4.9 % to +5.3 % | low power |
 | Gain error after the model's trim | within ±2 % | not built yet | |
 | Model code against the transistors | at most 1 count | not built yet | |
 | Bias loop phase margin | at least 55 deg | 80.1 deg | ff_125C_1v98, low power |
-| Start-up, bias and bitline settled after the supply ramp | at most 10 us | 3.39 us | sf_n40C_1v62, low power |
-| Gain drift from -40 to 125 C at fixed trim (stretch) | within ±1 % | -0.30 % to +0.41 % | sf_n40C_1v62, low power |
+| Start-up, bias and bitline settled after the supply ramp | at most 10 us | 3.40 us | sf_n40C_1v62, low power |
+| Comparator input offset, mean ± 3 sigma of 20 samples (our own row) | within ±5 mV | -3.5 to +2.5 mV | tt_27C_1v80, fast |
+| Comparator lag on the falling ramp (our own row) | at most 5 mV | 4.31 mV | fs_125C_1v62, fast |
+| Gain drift from -40 to 125 C at fixed trim (stretch) | within ±1 % | +0.36 % | fs_125C_1v62, low power |
 | Sequencer RTL bench failures, reset unknowns (Icarus) | 0 | 0, 0 | |
 | Sequencer routing and slack | 0 violations, no negative slack | not built yet | |
 
-Supply current is measured over the full-scale conversion, sequencer and comparator included. The open items
-and their reasons are listed in `signoff/pending`.
+Every code of the conv bench (sums 1, 16, 0, 15 and 8) and of the pattern bench (six sums of a written pattern
+and its complement) below full scale is exact at every corner in both ranges. The low-power pattern runs at the
+four outer corners come from `signoff sim` at c03f0cc, since the function_corners row runs the fast range.
+Full scale reads 31 at sf_n40C_1v62 in the low-power range and 32 everywhere else. Supply current is measured
+over the full-scale conversion, sequencer and comparator included. The conversion's offset and gain at every
+corner are tabled in doc/design_notes.md (Offset and gain over the corners). The open items and their reasons
+are listed in `signoff/pending`.
 
 ## Use
 
@@ -61,23 +73,28 @@ bash scripts/setup.sh && make test
 ```
 
 `scripts/setup.sh` installs the Debian packages that the project uses and checks that the machine's own tools
-and the PDK are there. `make conv CORNER=ss_n40C_1v62 FAST=0` picks another corner and range. `make blocks` runs the benches of the
+and the PDK are there. `make test` first draws the core (`make layout`, layout/column_core.tcl in Magic, which
+writes build/column_core.gds) and synthesises the sequencer. `make conv CORNER=ss_n40C_1v62 FAST=0` picks
+another corner and range. `make blocks` runs the benches of the
 comparator, the synthesised sequencer, the mirror and the integrator alone. `make crossings` runs each
 block's shortest bench at the corner crossings of process, temperature, supply and passives
-(`crossings/cim_column_crossings.toml`), which CI leaves out.
+(`crossings/cim_column_crossings.toml`), which CI leaves out. `make offset` runs the short benches that
+split the conversion's offset into its parts.
 
 ## Run time
 
-The whole sign-off took 34 minutes on 8 cores (2,053 s wall, 244 CPU-minutes) in the run at e2b3e88, and all
-of CI took 28 minutes (1,698 s) on a clean clone of 5c3e0cb. The whole-column decks dominate. Each conv run is
-five conversions and a 16-row write, and alone at tt_27C_1v80 it took 768 CPU-seconds in the fast range and
-999 in the low-power range (`signoff sim` at e2b3e88), about 2.4 and 3.2 CPU-minutes a conversion. The plan's
-aim of 2 CPU-minutes a fast conversion is missed. Most of the time goes into the synthesised sequencer's
-transistors at each clock edge.
+The whole sign-off of the column took 36 minutes on 8 cores (2,152 s wall, 269 CPU-minutes) in the run at
+c03f0cc, and that of the drawn core (DRC, LVS, extraction and the bitline bench at every corner) under 3
+minutes at 8a43153. The whole-column decks dominate. Each conv run is five conversions and a 16-row write, and
+alone at tt_27C_1v80 in the fast range it took 583 CPU-seconds on the schematic core and 683 on the extracted
+core (`signoff sim` at 3ca4304 and 8a43153, the second with other runs sharing the machine), about 2.0 and 2.3
+CPU-minutes a conversion. The plan's aim of 2 CPU-minutes a fast conversion is met on the schematic and missed
+by 15 % on the extracted core. Most of the time goes into the synthesised sequencer's transistors at each
+clock edge.
 
 ## Tools
 
-The project needs ngspice, Yosys, Icarus Verilog, Python 3 with pytest, the SKY130 PDK under `$PDK_ROOT`, and
+The project needs ngspice, Yosys, Icarus Verilog, Magic, Netgen and KLayout (which signoff runs for LVS and DRC), Python 3 with pytest, the SKY130 PDK under `$PDK_ROOT`, and
 `signoff`, the sign-off command of this design flow. `signoff run` judges every row of the specification at
 every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
 on the pending list (`signoff/pending`), which says why each item is open. `.ci/run` runs the second command
@@ -89,7 +106,8 @@ above.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, top level `cim_column.sp` |
 | rtl/ | `sequencer.sv`, the state machine and counter |
-| scripts/ | sequencer synthesis to kit cells and its SPICE netlist, RTL test runner |
+| scripts/ | sequencer synthesis to kit cells and its SPICE netlist, RTL test runner, bench fixture writer, layout picture |
+| layout/ | `column_core.tcl`, the Magic script that draws the core from the kit's device generators |
 | benches/ | ngspice decks, and the Python measurements run after them |
 | tb/ | self-checking RTL bench and reset test of the sequencer |
 | signoff/ | sign-off configuration, locked limits and the pending list |

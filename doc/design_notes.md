@@ -38,11 +38,14 @@ each). The trim is found in the fast range, and the low-power range uses the sam
 - **Mirror cascode bias.** vcp from replica_bias ranges from vdd - 0.28 V (fs, low power) to vdd - 0.98 V (sf,
   fast). The mirror bench finds no single vcp that keeps the ratio within 0.2 % from 0.67 to 1.37 V at the
   output at ss and sf, -40 C, or at fs, 125 C and 1.62 V.
-- **Integrator charge injection.** The injection at the start of integration is 0.24 count at typical and up
-  to 0.34 count cold (integrator bench), against a budget of 0.1 count. It varies by 0.05 to 0.1 count from
-  1 to 16 products, so most of it is an offset that adds to the cancel stack's quarter count.
+- **Integrator charge injection.** In the first circuit the injection at the start of integration was 0.24
+  count at typical and up to 0.34 count cold (integrator bench), against a budget of 0.1 count. The precharge
+  of the steered nodes took it to -0.06 to +0.03 count (Offset and gain over the corners).
 
 ## Codes at every corner
+
+These are the codes of the first circuit. The offset fixes, the new comparator and the drawn core changed them,
+and the present codes are in Offset and gain over the corners and in the README.
 
 From `signoff run signoff/cim_column.toml` at e2b3e88 (schematic, trim 7). Codes are in the order of the conv
 bench, for 1, 16, 0, 15 and 8 products, expected 2, 32, 0, 30 and 16.
@@ -520,17 +523,37 @@ that grows with vint (0.32 count at 16 products against 0.12 at one). It is ther
 too (0.10 count more at 16 products than at one, against 0.02 at tt) and did not go away with half-size
 dummy switches on vint, which moved every corner alike. Its cause is still open.
 
+### With the present comparator
+
+The comparator was rebuilt at the same time (Comparator bias, offset and lag), and its lag no longer follows
+the corner. The effective offset b is B from the table above plus the lag of that section's table in counts
+(the count is 17.05 mV at ss_n40C_1v62, where the MIM is high, and taken as 20 mV elsewhere). Codes are from
+`signoff run signoff/cim_column.toml` at c03f0cc, with the extracted core, for 1, 16, 0, 15 and 8 products,
+and the pattern codes of the low-power range at the four outer corners from `signoff sim
+signoff/cim_column.toml pattern --corner C --at fast=0` at c03f0cc.
+
+| Corner | b fast | b low power | Conv fast | Conv low power |
+|---|---|---|---|---|
+| tt_27C_1v80 | 0.78 | 0.58 | 2 32 0 30 16 | 2 32 0 30 16 |
+| ss_n40C_1v62 | 0.89 | 0.62 | 2 32 0 30 16 | 2 32 0 30 16 |
+| ff_125C_1v98 | 0.78 | 0.59 | 2 32 0 30 16 | 2 32 0 30 16 |
+| sf_n40C_1v62 | 0.79 | 0.57 | 2 32 0 30 16 | 2 31 0 30 16 |
+| fs_125C_1v62 | 0.82 | 0.58 | 2 32 0 30 16 | 2 32 0 30 16 |
+
+Every code below full scale of the conv and pattern benches is exact at every corner in both ranges, and full
+scale reads 31 only at sf_n40C_1v62 in the low-power range, where g is 0.9819 and 32g + b is 31.99. The
+spread of b over the corners is now 0.12 count in the fast range and 0.05 in the low-power range, but the fast
+range sits 0.03 to 0.14 count above the 0.75 we aimed for, because the new comparator's lag is a steady
+3.6 to 4.3 mV (0.18 to 0.23 count) on the fast ramp. With g near 0.984 a sum of k products still reads 2k
+for any b between 0.48 and 1.03, so no code moves. We did not take the fast range's offset down, because
+the cancel stack cannot tell the ranges apart and a shorter cancel would take the low-power range to 0.45,
+where 15 products read 29 (the 13-clock case above). At typical b = 0.78 and κ = 0.9838 give
+(1 − b/32)/κ = 0.992, inside 0.990 to 1.000.
+
 ### Open
 
-- Comparator lag when cold in the fast range (above). The conv bench at ss_n40C_1v62 and sf_n40C_1v62,
-  fast=1 reads 3 for one product with today's comparator. Every other conv code that ran is exact below
-  full scale, and full scale reads 31 (sf, low power) or 32.
-- The conv bench at ss_n40C_1v62 and ff_125C_1v98 low power was not run on the final circuit, and the
-  pattern bench only at tt_27C_1v80 fast, where it reads 14 10 4 18 6 12, all exact. The offset bench
-  reads 0, 2 and 32 for 0, 1 and 16 products at both of those low-power corners.
+- The effective offset in the fast range, 0.78 to 0.89 count against the 0.05 to 0.75 we aimed for (above).
 - g at ss_n40C_1v62 fast, 0.15 % outside the ±0.5 % band.
-- The low-power supply current at typical is 28.28 uA (conv bench, tt_27C_1v80, fast=0), down from 28.6.
-  These changes add no bias current. The 28 uA target rests on the comparator's redesign.
 - κ itself: the col and cancel nodes' 1.6 % stays, and the offset places the trim around it. A smaller
   col node (the mirror cascode drain is most of it) would let the offset come down by the same share.
 - The integrator bench's injection figures now include the delay of the precharge pulse (the column enters
