@@ -350,9 +350,10 @@ corner). If it does not, or a search loses its bracket, the bench prints neither
 ## Corner crossings
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside
-CI, by `make crossings` (`signoff run crossings/cim_column_crossings.toml -j 2` at 196ea40, schematic, verdict
-SIGNOFF OPEN with the mirror item below pending). The configuration has its own corners and rows and reuses
-the column's benches and cells.
+CI, by `make crossings` (`signoff run crossings/cim_column_crossings.toml`). The configuration has its own
+corners and rows and reuses the column's benches and cells. The first run, at 196ea40, had the schematic core
+and the circuits before the offset fixes. The second, at 8edd47a, has the drawn core (extracted) and the present
+integrator, mirror, sequencer and comparator, and ended SIGNOFF OPEN with only the mirror row below missed.
 
 | Crossing | Process | Temp (C) | Supply (V) | Res and cap | Why |
 |---|---|---|---|---|---|
@@ -361,27 +362,29 @@ the column's benches and cells.
 | ss_n40C_1v62_rc_low | ss | -40 | 1.62 | low | the low MIM gives the largest count, and cold at 1.62 V leaves the least headroom above the integrator |
 | ff_125C_1v98_rc_high | ff | 125 | 1.98 | high | hot at 1.98 V puts the bitline lowest, leakage highest and the clamp nearest its least margin, and the high poly loads give the comparator its slowest preamplifier |
 
-Each figure is the worst over both ranges and over the bench's cases.
+Each figure is the worst over both ranges and over the bench's cases. The per-crossing columns are from the
+first run at 196ea40. The last column is the worst of the second run at 8edd47a, with the crossing where it
+occurred.
 
-| Block | Bench | Row | ss_n40C_1v62 | ff_125C_1v62 | ss_n40C_1v62_rc_low | ff_125C_1v98_rc_high | Met |
-|---|---|---|---|---|---|---|---|
-| column core | bitline | dvbl, at most 10 mV | 0.71 | 1.12 | 0.71 | 1.10 | yes |
-| column core | clamp_loop | phase margin, at least 55 deg | 70.5 | 67.5 | 66.0 | 71.9 | yes |
-| replica bias | bias_loop | phase margin, at least 55 deg | 81.5 | 80.1 | 79.0 | 81.9 | yes |
-| column | startup | settled, at most 10 us | 3.19 | 1.06 | 3.21 | 1.37 | yes |
-| strongarm | strongarm | wrong decisions, 0 | 0 | 0 | 0 | 0 | yes |
-| strongarm | strongarm | latch held and sampled | yes | yes | yes | yes | yes |
-| strongarm | strongarm | lag fast / low power, 0 to 5 mV | 3.94 / 0.98 | 3.84 / 0.99 | 3.35 / 0.87 | 4.54 / 1.11 | yes |
-| cascode_mirror | mirror | smallest trim step, at least 0 % | 0.49 | 1.02 | 0.49 | 1.03 | yes |
-| cascode_mirror | mirror | ratio change from 0.67 to 1.37 V, at most 0.2 % | 8.04 | 6.03 | 8.04 | 0.39 | no |
-| integrator | integrator | peak at 16 products, at most 1.37 V | 1.174 | 1.362 | 1.299 | 1.256 | yes |
-| integrator | integrator | reset error, at most 1 mV | 0.22 | 0.02 | 0.10 | 0.01 | yes |
-| sequencer | sequencer_tran | code for 20 strobes, exactly 20 | 20 | 20 | 20 | 20 | yes |
+| Block | Bench | Row | ss_n40C_1v62 | ff_125C_1v62 | ss_n40C_1v62_rc_low | ff_125C_1v98_rc_high | Met | Second run |
+|---|---|---|---|---|---|---|---|---|
+| column core | bitline | dvbl, at most 10 mV | 0.71 | 1.12 | 0.71 | 1.10 | yes | 1.12 (ff_125C_1v62) |
+| column core | clamp_loop | phase margin, at least 55 deg | 70.5 | 67.5 | 66.0 | 71.9 | yes | 68.1 (ss_n40C_1v62_rc_low) |
+| replica bias | bias_loop | phase margin, at least 55 deg | 81.5 | 80.1 | 79.0 | 81.9 | yes | 79.0 (ss_n40C_1v62_rc_low) |
+| column | startup | settled, at most 10 us | 3.19 | 1.06 | 3.21 | 1.37 | yes | 3.22 (ss_n40C_1v62_rc_low) |
+| strongarm | strongarm | wrong decisions, 0 | 0 | 0 | 0 | 0 | yes | 0 |
+| strongarm | strongarm | latch held and sampled | yes | yes | yes | yes | yes | yes |
+| strongarm | strongarm | lag fast / low power, 0 to 5 mV | 3.94 / 0.98 | 3.84 / 0.99 | 3.35 / 0.87 | 4.54 / 1.11 | yes | 4.54 (ff_125C_1v98_rc_high) |
+| cascode_mirror | mirror | smallest trim step, at least 0 % | 0.49 | 1.02 | 0.49 | 1.03 | yes | 0.50 (ss_n40C_1v62) |
+| cascode_mirror | mirror | ratio change from 0.67 to 1.37 V, at most 0.2 % | 8.04 | 6.03 | 8.04 | 0.39 | no | 8.06 (ss_n40C_1v62), 0.21 at best |
+| integrator | integrator | peak at 16 products, at most 1.37 V | 1.174 | 1.362 | 1.299 | 1.256 | yes | 1.362 (ff_125C_1v62) |
+| integrator | integrator | reset error, at most 1 mV | 0.22 | 0.02 | 0.10 | 0.01 | yes | 0.22 (ss_n40C_1v62) |
+| sequencer | sequencer_tran | code for 20 strobes, exactly 20 | 20 | 20 | 20 | 20 | yes | 20 |
 
 - The mirror row is missed at all four crossings and is listed in signoff/pending. The mirror bench holds vcp at
   vdd - 0.75 V from an ideal source, and no single vcp keeps the ratio flat over the integrator's range cold,
-  or hot at 1.62 V. This is the open item "Mirror cascode bias" above, on a block that is being reworked with the
-  offset table, so it was not mended here.
+  or hot at 1.62 V. This is the open item "Mirror cascode bias" above. The offset work made every mirror unit
+  its own instance but left the cascode bias as it was, so the second run misses the row as the first did.
 - The bitline and mirror figures are DC figures of circuits without poly resistors, so the two ss crossings
   read the same.
 - The integrator bench drives the capacitor from its own bench currents, so its peak does not include the
