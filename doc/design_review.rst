@@ -100,6 +100,7 @@ and with single-block runs.
      - serious
      - The cancel stack is steered into the integrator for 14 of the 16 integration clocks, which adds a
        quarter count to every sum. Zero keeps 0.75 count of margin and the trimmed g centres near 1.00.
+       Since C1 the cancel runs for 12 clocks, a half count.
      - sequencer timing (can_en), conv bench codes
    * - C1
      - The conversion's offset b wandered over the corners: 0.56 count at tt_27C_1v80 fast, 0.60 at
