@@ -85,7 +85,8 @@ split the conversion's offset into its parts.
 
 The whole sign-off of the column took 36 minutes on 8 cores (2,152 s wall, 269 CPU-minutes) in the run at
 c03f0cc, and that of the drawn core (DRC, LVS, extraction and the bitline bench at every corner) under 3
-minutes at 8a43153. The whole-column decks dominate. Each conv run is five conversions and a 16-row write, and
+minutes at 8a43153. All of CI took 41 minutes (2,483 s wall, 308 CPU-minutes) on a clean clone of 18c8acf with
+an empty HOME, 1.4 minutes over the 40 we aim for. Both ended as in the Results above. The whole-column decks dominate. Each conv run is five conversions and a 16-row write, and
 alone at tt_27C_1v80 in the fast range it took 583 CPU-seconds on the schematic core and 683 on the extracted
 core (`signoff sim` at 3ca4304 and 8a43153, the second with other runs sharing the machine), about 2.0 and 2.3
 CPU-minutes a conversion. The plan's aim of 2 CPU-minutes a fast conversion is met on the schematic and missed
