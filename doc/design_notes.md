@@ -138,6 +138,10 @@ where five of six codes read one high.
 - **Post scripts.** signoff runs a post command through bash, so node names in its arguments are quoted.
 - **Temperature inside a deck.** `option temp` before `reset` is lost, because reset reloads the corner's
   `.temp`. The drift bench sets it after each reset.
+- **Latch node names on the drawn core.** The latch-state includes name the extracted core's flat nets
+  (xcell0_q). The first crossing run at c03f0cc had no layout key for column_core, so it simulated the
+  hierarchical schematic and ngspice stopped on `.ic` and `.nodeset` in the bitline, clamp_loop and bias_loop
+  benches. The crossing configuration now gives column_core its layout too.
 
 ## Drawn column core
 
