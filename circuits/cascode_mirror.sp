@@ -4,6 +4,7 @@
 * 91 unit devices of 2.4/0.5, 109 um2 for matching and W/L 437 so VSD,sat stays under 0.1 V.
 * Every unit is its own instance, like the trim units, because the kit shifts the corner threshold
 * by the instance width, and fingered devices moved the ratio by 1 % against the trim legs at sf.
+* The xmi and xmo unit lines are typed out by scripts/mirror_units.py; the rest is hand-written.
 xmi0 ai in vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xmi1 ai in vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xmi2 ai in vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
