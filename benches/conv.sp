@@ -88,5 +88,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata conv.dat v(clk) v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsup)
+* Batch mode runs the transient a second time for the .meas lines unless the deck quits here.
+quit
 .endc
 .end
