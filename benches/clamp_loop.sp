@@ -62,6 +62,8 @@ cw_col_out col_out 0 20f
 .control
 set num_threads=1
 save v(vdd_core) v(col_amp) v(col_cg) v(xcore.xcell0_q) v(xcore.xcell1_q) v(xcore.xcell2_q) v(xcore.xcell3_q) v(xcore.xcell4_q) v(xcore.xcell5_q) v(xcore.xcell6_q) v(xcore.xcell7_q) v(xcore.xcell8_q) v(xcore.xcell9_q) v(xcore.xcell10_q) v(xcore.xcell11_q) v(xcore.xcell12_q) v(xcore.xcell13_q) v(xcore.xcell14_q) v(xcore.xcell15_q)
+set wr_singlescale
+set wr_vecnames
 let pm = vector(17)
 let ugf = vector(17)
 let bad = 0
@@ -78,6 +80,15 @@ while k <= 16
   let gain = -v(col_amp) / v(col_cg)
   let mag = abs(gain)
   let phase = 180 / pi * cph(gain)
+  * loop gain for the datasheet, 1 and 16 cells
+  if k eq 1
+    let gain_db = db(gain)
+    wrdata loop_gain_1.dat gain_db phase
+  end
+  if k eq 16
+    let gain_db = db(gain)
+    wrdata loop_gain_16.dat gain_db phase
+  end
   let ugf_hz = -1
   let phase_u = 0
   meas ac ugf_hz when mag=1 fall=1
