@@ -6,7 +6,7 @@ FAST ?= 1
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer layout unit signoff test conv offset blocks crossings clean
+.PHONY: all sequencer layout unit signoff test conv offset blocks crossings datasheet clean
 
 all: sequencer layout
 
@@ -62,6 +62,11 @@ CROSSINGS_JOBS ?= 3
 
 crossings: all
 	$(SIGNOFF) run crossings/cim_column_crossings.toml -j $(CROSSINGS_JOBS)
+
+# DATASHEET
+# Plots and characteristics table from the last sign-off run of the column.
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

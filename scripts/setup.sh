@@ -4,7 +4,7 @@ set -euo pipefail
 # DEBIAN PACKAGES
 export DEBIAN_FRONTEND=noninteractive
 apt-get update -qq
-apt-get install -y -qq make python3 python3-pytest >/dev/null
+apt-get install -y -qq make python3 python3-pytest python3-matplotlib >/dev/null
 
 # TOOLS THAT COME WITH THE MACHINE
 for tool in ngspice yosys iverilog magic netgen klayout signoff; do

@@ -79,7 +79,8 @@ another corner and range. `make blocks` runs the benches of the
 comparator, the synthesised sequencer, the mirror and the integrator alone. `make crossings` runs each
 block's shortest bench at the corner crossings of process, temperature, supply and passives
 (`crossings/cim_column_crossings.toml`), which CI leaves out. `make offset` runs the short benches that
-split the conversion's offset into its parts.
+split the conversion's offset into its parts. `make datasheet` draws the plots of doc/datasheet.md and writes
+its characteristics table (doc/datasheet_table.md) from the last `signoff run signoff/cim_column.toml`.
 
 ## Run time
 
@@ -95,7 +96,7 @@ clock edge.
 
 ## Tools
 
-The project needs ngspice, Yosys, Icarus Verilog, Magic, Netgen and KLayout (which signoff runs for LVS and DRC), Python 3 with pytest, the SKY130 PDK under `$PDK_ROOT`, and
+The project needs ngspice, Yosys, Icarus Verilog, Magic, Netgen and KLayout (which signoff runs for LVS and DRC), Python 3 with pytest and matplotlib, the SKY130 PDK under `$PDK_ROOT`, and
 `signoff`, the sign-off command of this design flow. `signoff run` judges every row of the specification at
 every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
 on the pending list (`signoff/pending`), which says why each item is open. `.ci/run` runs the second command
@@ -107,11 +108,11 @@ above.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, top level `cim_column.sp` |
 | rtl/ | `sequencer.sv`, the state machine and counter |
-| scripts/ | sequencer synthesis to kit cells and its SPICE netlist, RTL test runner, bench fixture writer, layout picture |
+| scripts/ | sequencer synthesis to kit cells and its SPICE netlist, RTL test runner, bench fixture writer, layout picture, datasheet plots and table |
 | layout/ | `column_core.tcl`, the Magic script that draws the core from the kit's device generators |
 | benches/ | ngspice decks, and the Python measurements run after them |
 | tb/ | self-checking RTL bench and reset test of the sequencer |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | crossings/ | configuration of the corner crossings, run outside CI |
 | tests/ | unit tests of the measurement code, cases in `tests/cases/` |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review and design notes |
