@@ -6,7 +6,7 @@ FAST ?= 1
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer layout unit signoff test conv offset blocks crossings clean
+.PHONY: all sequencer layout flow unit signoff test conv offset blocks crossings clean
 
 all: sequencer layout
 
@@ -27,6 +27,11 @@ build/column_core.gds: layout/column_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/column_core.tcl < /dev/null > build/layout.log 2>&1
 	test -s $@
+
+# SEQUENCER FLOW
+# Stock OpenROAD flow of the sequencer into build/flow/, with its violations and slack. Not part of all.
+flow:
+	bash scripts/flow_sequencer.sh
 
 # TESTS
 unit:
