@@ -51,7 +51,7 @@ which ended SIGNOFF PASS (no DRC error, LVS match, planted fault caught).
 | Comparator lag on the falling ramp (our own row) | at most 5 mV | 4.31 mV | fs_125C_1v62, fast |
 | Gain drift from -40 to 125 C at fixed trim (stretch) | within ±1 % | +0.36 % | fs_125C_1v62, low power |
 | Sequencer RTL bench failures, reset unknowns (Icarus) | 0 | 0, 0 | |
-| Sequencer routing and slack | 0 violations, no negative slack | not built yet | |
+| Sequencer routing and slack, slow and fast corners (`signoff sim` at 248cb68) | 0 violations, no negative slack | 0 violations, setup 5.281 ns, hold 0.227 ns | slow (setup), fast (hold) |
 
 Every code of the conv bench (sums 1, 16, 0, 15 and 8) and of the pattern bench (six sums of a written pattern
 and its complement) below full scale is exact at every corner in both ranges. The low-power pattern runs at the
@@ -79,7 +79,7 @@ another corner and range. `make blocks` runs the benches of the
 comparator, the synthesised sequencer, the mirror and the integrator alone. `make crossings` runs each
 block's shortest bench at the corner crossings of process, temperature, supply and passives
 (`crossings/cim_column_crossings.toml`), which CI leaves out. `make offset` runs the short benches that
-split the conversion's offset into its parts.
+split the conversion's offset into its parts. `make flow` places and routes the sequencer (see Sequencer flow).
 
 ## Run time
 
@@ -93,9 +93,51 @@ CPU-minutes a conversion. The plan's aim of 2 CPU-minutes a fast conversion is m
 by 15 % on the extracted core. Most of the time goes into the synthesised sequencer's transistors at each
 clock edge.
 
+## Sequencer flow
+
+`make flow` runs scripts/flow_sequencer.sh, which takes rtl/sequencer.sv through the stock
+OpenROAD-flow-scripts flow on sky130hd with a 20 ns clock on clk, and prints the routed block's violations and
+its worst setup and hold slack. The configuration, SDC and post-CTS step are in flow/, and everything the run
+writes goes under build/flow/. The flow repairs timing at a slow corner (ss_100C_1v60) and a fast one
+(ff_n40C_1v95) with a 0.1 ns hold margin. The SDC sets 5 % derates, early and late, a clock uncertainty of
+0.2 ns for setup and 0.05 ns for hold, and the port delays below. Once the tree is built they count from its
+mean arrival, so the flow reads the SDC again after CTS and repairs timing after that.
+
+| Ports | Driven by or driving | Delay max / min (ns) |
+|---|---|---|
+| rst_n, start | bench pins, launched on the rising edge | 4.0 / 0.5 |
+| cmp | comparator latch, at most 1.3 ns after the rising edge, sampled on the falling edge | 2.0 / 0.5 |
+| rst_int, int_en, can_en, deint_en, code[5:0], done | integrator switches and code pins, 10 fF | 4.0 / 0.0 |
+
+The figures are read by scripts/flow_figures.py from 6_final.odb and the 6_final.spef that OpenRCX extracts,
+with one corner loaded in each openroad session.
+
+- Setup slack covers setup and recovery checks, hold slack covers hold and removal.
+- violations adds the detailed router's last DRC count, the antenna net violations and the max slew,
+  capacitance and fanout violations at both corners.
+- OpenRCX has one nominal RC set, so both corners are timed with the same parasitics.
+
+| Figure | Limit | Result | Worst at |
+|---|---|---|---|
+| violations | 0 | 0 | |
+| setup_slack_ns | at least 0 | 5.281 ns | slow, recovery of rst_n at the falling-edge register cmp_sampled |
+| hold_slack_ns | at least 0 | 0.227 ns | fast, done to rst_int |
+
+These come from `signoff sim signoff/cim_column.toml flow` at 248cb68, which took 72 s wall and 91 CPU-seconds
+(the flow runs on 2 threads). The block is 52.4 um square at 48 % utilisation, and hold repair found nothing to
+fix. LVS of the routed block is not run, and none is claimed.
+
+The column's decks simulate build/sequencer.sp, the netlist of the project's own synthesis (80 cells, 11 of them
+buf_2 output buffers), because the flow synthesises the RTL again with its own script and the two netlists share
+neither cells nor instance names, and no equivalence check between them is run. The flow's synthesis has 78
+cells with the same 18 flip-flops but other logic (six ha_1 and three mux2i_1 among them), and routing keeps 77
+of them at their size, removes a buf_6 and adds 19, for 96 cells in 6_final.v: 14 clkdlybuf4s15_1 port buffers,
+three clkbuf_8 and a clkinv_1 load in the clock tree, and a buf_2 on the reset net. The layout also holds 28
+tap cells and 224 fill cells, with no decap cells, which 6_final.v leaves out.
+
 ## Tools
 
-The project needs ngspice, Yosys, Icarus Verilog, Magic, Netgen and KLayout (which signoff runs for LVS and DRC), Python 3 with pytest, the SKY130 PDK under `$PDK_ROOT`, and
+The project needs ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout (which signoff runs for LVS and DRC), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with pytest, the SKY130 PDK under `$PDK_ROOT`, and
 `signoff`, the sign-off command of this design flow. `signoff run` judges every row of the specification at
 every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
 on the pending list (`signoff/pending`), which says why each item is open. `.ci/run` runs the second command
@@ -107,7 +149,8 @@ above.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, top level `cim_column.sp` |
 | rtl/ | `sequencer.sv`, the state machine and counter |
-| scripts/ | sequencer synthesis to kit cells and its SPICE netlist, RTL test runner, bench fixture writer, layout picture |
+| scripts/ | sequencer synthesis to kit cells and its SPICE netlist, sequencer flow and its figures, RTL test runner, bench fixture writer, layout picture |
+| flow/ | configuration, SDC, post-CTS step and timing session of the sequencer flow |
 | layout/ | `column_core.tcl`, the Magic script that draws the core from the kit's device generators |
 | benches/ | ngspice decks, and the Python measurements run after them |
 | tb/ | self-checking RTL bench and reset test of the sequencer |
