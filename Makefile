@@ -6,7 +6,7 @@ FAST ?= 1
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer layout flow unit signoff test conv offset blocks crossings datasheet clean
+.PHONY: all sequencer layout flow unit signoff test conv offset model records blocks crossings datasheet clean
 
 all: sequencer layout
 
@@ -52,6 +52,16 @@ conv: all
 # OFFSET AND GAIN OF ONE CORNER
 offset: all
 	$(SIGNOFF) sim signoff/cim_column.toml offset keepalive --corner $(CORNER) --at fast=$(FAST)
+
+# MODEL
+# model runs the model bench at one corner; records takes the model's long records (1,000 mismatch draws
+# a corner and range, the full transfer and INL, the drift of the trimmed samples) from the block figures of
+# the last signoff run into build/model/.
+model: all
+	$(SIGNOFF) sim signoff/cim_column.toml model --corner $(CORNER) --at fast=$(FAST)
+
+records:
+	$(PYTHON) -m model.records
 
 # BLOCK BENCHES
 # They show each block alone at one corner, nominal devices only.

@@ -103,12 +103,7 @@ cload4 code4 0 22f
 cload5 code5 0 22f
 cloaddone done 0 22f
 
-* LATCH STATES
-* All weights 1 from the start, so no write is simulated.
-.ic v(xdut.xcore.xcell0.q)={vdd} v(xdut.xcore.xcell0.qb)=0 v(xdut.xcore.xcell1.q)={vdd} v(xdut.xcore.xcell1.qb)=0 v(xdut.xcore.xcell2.q)={vdd} v(xdut.xcore.xcell2.qb)=0 v(xdut.xcore.xcell3.q)={vdd} v(xdut.xcore.xcell3.qb)=0
-.ic v(xdut.xcore.xcell4.q)={vdd} v(xdut.xcore.xcell4.qb)=0 v(xdut.xcore.xcell5.q)={vdd} v(xdut.xcore.xcell5.qb)=0 v(xdut.xcore.xcell6.q)={vdd} v(xdut.xcore.xcell6.qb)=0 v(xdut.xcore.xcell7.q)={vdd} v(xdut.xcore.xcell7.qb)=0
-.ic v(xdut.xcore.xcell8.q)={vdd} v(xdut.xcore.xcell8.qb)=0 v(xdut.xcore.xcell9.q)={vdd} v(xdut.xcore.xcell9.qb)=0 v(xdut.xcore.xcell10.q)={vdd} v(xdut.xcore.xcell10.qb)=0 v(xdut.xcore.xcell11.q)={vdd} v(xdut.xcore.xcell11.qb)=0
-.ic v(xdut.xcore.xcell12.q)={vdd} v(xdut.xcore.xcell12.qb)=0 v(xdut.xcore.xcell13.q)={vdd} v(xdut.xcore.xcell13.qb)=0 v(xdut.xcore.xcell14.q)={vdd} v(xdut.xcore.xcell14.qb)=0 v(xdut.xcore.xcell15.q)={vdd} v(xdut.xcore.xcell15.qb)=0
+.include $ROOT/benches/column_ones.sp
 
 .options klu method=gear
 .tran 2n {tstop}

@@ -25,6 +25,8 @@ def wordlines():
 FILES = {
     "latch_ones.sp": ["* LATCH STATES", "* All weights 1, held by the operating point that starts each short transient"]
     + [".ic " + line for line in latch("xcore.", 1)],
+    "column_ones.sp": ["* LATCH STATES", "* All weights 1 from the start, so no write is simulated."]
+    + [".ic " + line for line in latch("xdut.xcore.", 1)],
     "latch_zeros.sp": ["* LATCH STATES", "* Every weight starts at 0, so the write is what sets the pattern."]
     + [".ic " + line for line in latch("xdut.xcore.", 0)],
     "activations.sp": ["* ACTIVATIONS", "* The first nact activations are high, each behind 1 kOhm."]

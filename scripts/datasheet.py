@@ -550,9 +550,9 @@ def trim_steps(run):
         log = command_log(folder)
         ratios = []
         for setting in range(16):
-            values = read_figures(log, f"alpha_t{setting}")
+            values = read_figures(log, f"ratio_t{setting}")
             if len(values) != 1:
-                raise DatasheetError(f"{log}: {len(values)} alpha_t{setting} lines, expected 1")
+                raise DatasheetError(f"{log}: {len(values)} ratio_t{setting} lines, expected 1")
             ratios.append(values[0])
         steps[key] = ratios
     return steps
@@ -566,7 +566,7 @@ def plot_trim(plt, steps, corners, path, footer):
                 axis.plot(range(16), steps[corner, fast], style, marker=".", color=CORNER_COLOURS[index],
                           label=f"{corner}, {RANGES[fast]}")
     axis.set_xlabel("trim setting")
-    axis.set_ylabel("mirror ratio")
+    axis.set_ylabel("column-to-reference ratio")
     axis.set_xticks(range(16))
     axis.grid(alpha=0.3)
     axis.legend()

@@ -144,7 +144,7 @@ def test_trim_steps_from_command_log():
 
 def test_missing_trim_step_fails(run_copy):
     log = run_copy / "model" / "ss_n40C_1v62_fast_1" / "command.log"
-    log.write_text(log.read_text().replace("alpha_t7 =", "alpha_t17 ="))
+    log.write_text(log.read_text().replace("ratio_t7 =", "ratio_t17 ="))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.trim_steps(str(run_copy))
 

@@ -1,0 +1,143 @@
+"""Command benches of the model: block parameters, agreement with the transistors, and the trim."""
+
+import argparse
+import sys
+
+from . import column
+from .column import CELLS, TRIM_SETTINGS, TYPICAL_TRIM, ModelError, Parameters
+from .files import save
+from .spice import Corner
+
+PRODUCTS = (0, 8, 16)
+
+
+# BLOCK PARAMETERS
+
+def sweep(corner, fast, label):
+    """Column currents at 16 cells for every trim, keep-alive and cancel, and the ratio at 0.70 and 1.37 V."""
+    needed = [f"full_t{setting}" for setting in range(TRIM_SETTINGS)]
+    needed += [f"{name}_l{point}" for name in ("keep", "cancel", "full") for point in range(3)]
+    found = corner.run("ratio_sweep.sp", label, fast=fast, needed=needed)
+    level = [(found[f"full_l{point}"] - found[f"keep_l{point}"]) / CELLS for point in range(3)]
+    return {
+        "full": [found[f"full_t{setting}"] for setting in range(TRIM_SETTINGS)],
+        "keep": found["keep_l2"],
+        "cancel": found["cancel_l2"],
+        "swing_low_pct": 100 * (level[0] / level[2] - 1),
+        "swing_top_pct": 100 * (level[1] / level[2] - 1),
+    }
+
+
+def integrator(corner, fast, label):
+    needed = [f"{name}_k{k}" for name in ("b", "qcol", "qcan", "count_v") for k in (16, 1)]
+    found = corner.run("model_integrator.sp", label, fast=fast, needed=needed)
+    kappa = (found["b_k16"] - found["b_k1"]) / (found["qcol_k16"] - found["qcol_k1"])
+    edges = [found[f"b_k{k}"] - kappa * found[f"qcol_k{k}"] + found[f"qcan_k{k}"] for k in (16, 1)]
+    return kappa, sum(edges) / len(edges), found["count_v_k16"]
+
+
+def noise(corner, fast, label, count_v):
+    corner.run("column_noise.sp", label, fast=fast, needed=["noise_points"])
+    path = corner.folder / "column_noise.dat"
+    frequency, density = [], []
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header[:1] != ["frequency"] or len(header) != 2:
+            raise ModelError(f"{path}: unexpected header {header}")
+        for line in handle:
+            values = [float(value) for value in line.split()]
+            if len(values) != 2:
+                raise ModelError(f"{path}: bad line {line.strip()}")
+            frequency.append(values[0])
+            density.append(abs(values[1]))
+    period = 20e-9 if fast else 80e-9
+    unit = 1e-6 if fast else 0.25e-6
+    charge = column.window_charge_rms(frequency, density, column.INTEGRATE_CLOCKS * period)
+    return charge / (column.REFERENCE_STACKS * unit * period)
+
+
+def parameters(corner, fast, tag, with_noise=True):
+    """Every block figure of the model at one corner and range."""
+    ratios = sweep(corner, fast, f"ratio_{tag}")
+    kappa, edges, count_v = integrator(corner, fast, f"integrator_{tag}")
+    comparator = corner.run("strongarm.sp", f"strongarm_{tag}", fast=fast, needed=["offset_mv", "lag_mv"])
+    leakage = corner.run("leakage.sp", f"leakage_{tag}", fast=fast, needed=["leak_pa_0v70", "leak_pa_1v00"])
+    noise_count = noise(corner, fast, f"noise_{tag}", count_v) if with_noise else 0.0
+    return Parameters(
+        corner=corner.name, fast=fast, temp_c=corner.temp_c, **ratios,
+        kappa=kappa, edges=edges, count_v=count_v,
+        offset_mv=comparator["offset_mv"], lag_mv=comparator["lag_mv"],
+        leak_pa=(leakage["leak_pa_0v70"] + leakage["leak_pa_1v00"]) / 2,
+        unit_ua=1.0 if fast else 0.25, noise_count=noise_count,
+    ).check()
+
+
+def tag(fast):
+    return "fast" if fast else "low_power"
+
+
+# MODEL BENCH
+
+def model_bench(corner):
+    here = parameters(corner, corner.fast, tag(corner.fast))
+    save(here, corner.folder / f"params_{tag(corner.fast)}.json")
+    trimming = here if corner.fast else parameters(corner, True, "fast", with_noise=False)
+    setting = column.model_trim(trimming)
+
+    transistors = corner.run("model_conv.sp", "conv", needed=[f"code_k{k}" for k in PRODUCTS])
+    lines = []
+    worst = 0
+    for k in PRODUCTS:
+        modelled = column.convert(here, k, TYPICAL_TRIM)
+        simulated = int(transistors[f"code_k{k}"])
+        worst = max(worst, abs(modelled - simulated))
+        lines += [f"model_code_k{k} = {modelled}", f"transistor_code_k{k} = {simulated}"]
+    lines += [
+        f"code_diff = {worst}",
+        f"inl_count = {column.inl(here, setting):.4f}",
+        f"trim = {setting}",
+        f"g_t7 = {column.gain(here, TYPICAL_TRIM):.5f}",
+        f"b_t7 = {column.offset(here, TYPICAL_TRIM):.4f}",
+        f"kappa = {here.kappa:.5f}",
+        f"noise_estimate_count = {here.noise_count:.4f}",
+    ]
+    lines += [f"ratio_t{s} = {column.ratio(here, s):.5f}" for s in range(TRIM_SETTINGS)]
+    return lines
+
+
+# TRIM BENCH
+
+def trim_bench(corner):
+    """Trim found on the model in the fast range, ratio error of the transistors at that setting.
+
+    Every block that the trim's all-ones conversion reads is simulated in this mismatch sample.
+    """
+    fast = parameters(corner, True, "fast", with_noise=False)
+    setting = column.model_trim(fast)
+    if corner.fast:
+        error = column.ratio(fast, setting) - 1
+    else:
+        low_power = sweep(corner, False, "ratio_low_power")
+        full, keep = low_power["full"], low_power["keep"]
+        error = (full[setting] - keep * full[setting] / full[TYPICAL_TRIM]) / CELLS - 1
+    return [f"trim = {setting}", f"err_pct = {100 * error:.4f}",
+            f"model_level_32 = {column.level(fast, CELLS, setting):.4f}"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["model", "trim"])
+    arguments = parser.parse_args(argv)
+    try:
+        corner = Corner()
+        lines = model_bench(corner) if arguments.bench == "model" else trim_bench(corner)
+    except (ModelError, OSError, ValueError) as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -95,6 +95,42 @@ CPU-minutes a conversion. The plan's aim of 2 CPU-minutes a fast conversion is m
 by 15 % on the extracted core. Most of the time goes into the synthesised sequencer's transistors at each
 clock edge.
 
+## Model
+
+model/ holds the Python model of the conversion. The code is the number of strobes j = 1 to 35 at which
+2k·g + b − j + e is still positive, with k the active products, g the conversion gain, b the offset and e the
+noise, all in counts. Its parameters come from block decks that the model and trim benches simulate at the
+run's corner, range and mismatch sample, through the header and netlists that signoff hands a command bench.
+
+| Part | Equation | Block deck |
+|---|---|---|
+| ratio α(trim)·r | (I16 − I0)/16 in reference units (Iref/8) at 1.00 V, every trim | benches/ratio_sweep.sp |
+| gain g | κ · α(trim)·r · mean of the ratio over the ramp from 0.70 V to the top | ratio_sweep.sp, model_integrator.sp |
+| κ | (B(16) − B(1)) over the DC column charge of the same two sums | benches/model_integrator.sp |
+| keep-alive against cancel | κ · 16 · keep/8 − 12 · cancel/8 | ratio_sweep.sp |
+| phase edges | B(k) − κ · column charge + cancel charge | model_integrator.sp |
+| comparator | (lag − offset)/count | benches/strongarm.sp |
+| leakage | current into vint over 16 + 2k clocks, in counts | benches/leakage.sp |
+| noise e | column output current density integrated over the 16-clock window, rms in counts | benches/column_noise.sp (.noise) |
+
+B(k) is the de-integration line at its starting edge less vth, in counts of the measured de-integration
+slope, from the drawn core, bias, mirror and integrator driven by pulse sources. The noise is a .noise
+estimate of cells, clamp and mirror (ngspice has no periodic noise analysis), and is labelled as one
+wherever it is printed. Temperature enters through the block decks, which run at each corner's
+temperature, and the mismatch residual after trim follows 1/T as gm/I does in weak inversion (design review,
+C6). The trim routine sweeps the trim from 0 on a modelled all-ones conversion and keeps the lowest setting
+that reads 32.
+
+- The model bench (`make model`) prints model.code_diff, the largest difference between the model's codes and
+  a whole-column transistor run of 0, 8 and 16 products at trim 7 (weights set as latch states), and
+  model.inl_count, the largest distance of 2k·g + b from the middle of code 2k's bin over all 17 sums at the
+  model's trim, found in the fast range of the same corner.
+- The trim bench finds the setting on the model in the fast range of each mismatch sample and prints
+  trim.err_pct, the transistor ratio error at that setting in the run's range.
+- `make records` takes the records too long for CI from the block figures of the last sign-off run into
+  build/model/: the code error over 1,000 mismatch draws at each corner in both ranges, the transfer and INL of
+  all 17 sums, and the drift of the trimmed samples. Their last results are in doc/design_notes.md.
+
 ## Sequencer flow
 
 `make flow` runs scripts/flow_sequencer.sh, which takes rtl/sequencer.sv through the stock
@@ -155,6 +191,7 @@ above.
 | flow/ | configuration, SDC, post-CTS step and timing session of the sequencer flow |
 | layout/ | `column_core.tcl`, the Magic script that draws the core from the kit's device generators |
 | benches/ | ngspice decks, and the Python measurements run after them |
+| model/ | Python model of the conversion, its command benches and its long records |
 | tb/ | self-checking RTL bench and reset test of the sequencer |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | crossings/ | configuration of the corner crossings, run outside CI |
