@@ -42,7 +42,7 @@ and with single-block runs.
      - serious
      - First strobe one full clock into de-integration, so the code is floor(2kg) and trim centres g
        above 1.000.
-     - conv bench codes, gain_error_trimmed row (pending until the model's trim routine is built)
+     - conv bench codes, trim bench and gain_error_trimmed row
    * - R4
      - A NAND latch after the PMOS-input StrongARM is forced to 1 on both outputs about 0.2 ns after the
        comparator's reset, just when the sequencer samples. Eight products read 34 or 0.
@@ -92,8 +92,8 @@ and with single-block runs.
      - Trim is found in the fast range and the same setting is applied to the same mismatch sample in
        the low-power range. The gain bench prints the shift between ranges for each sample.
      - gain bench (range_shift_pct): over its 20 samples at typical the shift has a standard deviation of
-       0.33 % and reaches 0.71 % (schematic, `signoff run` at e2b3e88); the trim bench is pending until the
-       model's trim routine is built
+       0.33 % and reaches 0.71 % (schematic, `signoff run` at e2b3e88); the trim bench finds the setting in
+       the fast range and applies it to the same sample in the low-power range (gain_error_trimmed row)
    * - S3
      - With floor(2kg) and g between 1.000 and 1.011, one product clears its strobe by 0.44 mV, far below
        the comparator's 5 mV offset. A small negative offset makes sums 1 to 9 read one count low.
@@ -122,8 +122,8 @@ and with single-block runs.
      - serious
      - b and kappa at typical are chosen together so that (1 - b/32)/kappa lies between 0.990 and 1.000,
        and both are recorded. The trim is found in the fast range and applied in both.
-     - offset table (b and kappa at typical); the trim bench and gain_error_trimmed row are pending
-       until the model's trim routine is built
+     - offset table (b and kappa at typical); trim bench and gain_error_trimmed row, and the model's b
+       and kappa at typical in doc/design_notes.md (Model and trim)
    * - C3
      - The ss corner runs with the MIM high. Slow cold transistors with a low MIM make a count of
        22.3 mV and lift the integrator top to about 1.44 V, where the mirror ratio falls 1.1 to 1.7 %.
@@ -152,4 +152,5 @@ and with single-block runs.
      - moderate
      - The model carries the temperature dependence of the mismatch residual and reports the drift over
        the 20 samples.
-     - model bench and trim bench, pending until the Python model is built
+     - mismatch_at in model/column.py, and the drift of the 20 trimmed samples in `make records`
+       (doc/design_notes.md, Model and trim)

@@ -3,7 +3,6 @@
 import argparse
 import csv
 import glob
-import math
 import os
 import random
 import re
@@ -107,17 +106,23 @@ def transfer(sets):
 
 # DRIFT
 
-def drift(sets, trimmed_pct):
-    """Gain change from -40 to 125 C of each trimmed sample: the nominal part from the model's corners,
-    the mismatch residual following 1/T."""
-    cold = [p for (corner, fast), p in sets.items() if fast and p.temp_c < 0]
-    hot = [p for (corner, fast), p in sets.items() if fast and p.temp_c > 100]
-    if not cold or not hot:
-        raise ModelError("the model parameters lack a cold or a hot corner")
-    nominal = [100 * (column.gain(h, column.TYPICAL_TRIM) / column.gain(c, column.TYPICAL_TRIM) - 1)
-               for c in cold for h in hot]
-    residual = [column.mismatch_at(error, 125.0) - column.mismatch_at(error, -40.0) for error in trimmed_pct]
-    return min(nominal), max(nominal), residual
+def drift(run, untrimmed_pct):
+    """Gain change from -40 to 125 C at fixed trim: the nominal part from the drift bench's transistor
+    runs at each corner, and the mismatch part of each sample's untrimmed ratio error, which the trim
+    holds fixed while gm/I moves it as 1/T (design review, C6)."""
+    nominal = []
+    for folder in sorted(glob.glob(os.path.join(run, "drift", "*"))):
+        with open(os.path.join(folder, "run.log")) as handle:
+            nominal.append(figures(handle.read(), ["gain_pct"])["gain_pct"])
+    if not nominal:
+        raise ModelError(f"no drift bench runs under {run}/drift")
+    if len(untrimmed_pct) < 2:
+        raise ModelError("fewer than two untrimmed samples")
+    centre = statistics.mean(untrimmed_pct)
+    mismatch = [error - centre for error in untrimmed_pct]
+    residual = [column.mismatch_at(error, 125.0) - column.mismatch_at(error, -40.0) for error in mismatch]
+    worst = max((abs(n + r), n + r) for n in nominal for r in residual)[1]
+    return min(nominal), max(nominal), min(residual), max(residual), worst
 
 
 # REPORT
@@ -133,12 +138,11 @@ def main(argv=None):
         sets = parameter_sets(arguments.run)
         gains = sample_figures(arguments.run, "gain", "err_pct")
         comparators = sample_figures(arguments.run, "strongarm", "offset_mv")
-        trims = sample_figures(arguments.run, "trim", "err_pct")
         gain_sigma = sigma(gains[True] + gains[False], "gain.err_pct")
         comparator_sigma = sigma(comparators[True] + comparators[False], "strongarm.offset_mv")
         errors = code_errors(sets, gain_sigma, comparator_sigma, arguments.draws)
         rows = transfer(sets)
-        low, high, residual = drift(sets, trims[True])
+        low, high, least, most, together = drift(arguments.run, gains[True])
     except (ModelError, OSError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
@@ -167,9 +171,9 @@ def main(argv=None):
         worst = max(abs(row[4]) for row in mine)
         lines.append(f"| {corner} | {name.replace('_', ' ')} | {mine[0][5]} | {worst:.3f} | "
                      f"{', '.join(map(str, wrong)) or 'none'} |")
-    spread = max(abs(value) for value in residual) if residual else math.nan
-    lines += ["", f"Gain drift from -40 to 125 C, fast range: nominal {low:+.2f} to {high:+.2f} % (model corners), "
-              f"mismatch residual of the {len(residual)} trimmed samples up to {spread:.2f} % more."]
+    lines += ["", f"Gain drift from -40 to 125 C at fixed trim: {low:+.2f} to {high:+.2f} % on the nominal devices "
+              f"(drift bench, every corner and range), {least:+.2f} to {most:+.2f} % more from the mismatch "
+              f"of the {len(gains[True])} samples (fast range), {together:+.2f} % at worst together."]
     text = "\n".join(lines) + "\n"
     with open(os.path.join(arguments.out, "records.md"), "w") as handle:
         handle.write(text)

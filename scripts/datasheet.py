@@ -223,6 +223,10 @@ def characteristics(config, entries, run):
                 by_corner.setdefault(entry[1], []).append(entry[4])
             line["corners"] = len(by_corner)
             line["netlist"] = netlist_label({entry[6] for entry in found}, extracted_cells(run, bench))
+            if bench == "flow":
+                line["netlist"] = "routed block"
+            elif bench in ("model", "trim"):
+                line["netlist"] = "model, " + line["netlist"]
 
             if row.get("statistic") == "3sigma":
                 if list(by_corner) != [typical] or len(by_corner[typical]) != 2:

@@ -238,3 +238,21 @@ def test_records_without_samples_fail(tmp_path):
         records.sigma(records.sample_figures(str(tmp_path), "gain", "err_pct")[True], "gain.err_pct")
     with pytest.raises(ModelError):
         records.parameter_sets(str(tmp_path))
+
+
+def test_drift_adds_the_mismatch_that_the_trim_holds(tmp_path):
+    from model import records
+    folder = tmp_path / "drift" / "tt_27C_1v80_fast_1"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("gain_pct = 0.2\n")
+    low, high, least, most, together = records.drift(str(tmp_path), [4.0, -2.0])
+    # mismatch of +3 and -3 % about the mean, scaled by 300.15/398.15 - 300.15/233.15 = -0.53351
+    assert (low, high) == (0.2, 0.2)
+    assert least == pytest.approx(-1.60054, abs=1e-4)
+    assert most == pytest.approx(1.60054, abs=1e-4)
+    assert together == pytest.approx(1.80054, abs=1e-4)
+    with pytest.raises(ModelError):
+        records.drift(str(tmp_path / "absent"), [4.0, -2.0])
+    (folder / "run.log").write_text("gain_pct = bad\n")
+    with pytest.raises(ModelError):
+        records.drift(str(tmp_path), [4.0, -2.0])

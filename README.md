@@ -22,12 +22,12 @@ iref -> replica_bias (range) -> vb -+-> 16 bit cells + keep-alive -> bl -> colum
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/cim_column.toml` at commit c03f0cc (35.9 minutes
-wall on 8 cores). column_core is simulated from its drawn layout, extracted with capacitance only by Magic,
-and every other block from its transistor schematic with estimated wire loads. Each figure is the worst over
-the five corners (tt_27C_1v80, ss_n40C_1v62, ff_125C_1v98, sf_n40C_1v62, fs_125C_1v62) and both ranges unless
-it says otherwise. The drawn core's own row comes from `signoff run signoff/column_core.toml` at 8a43153,
-which ended SIGNOFF PASS (no DRC error, LVS match, planted fault caught).
+All figures below come from `bash .ci/run` on a clean clone of commit 0970681 with an empty HOME, which ran
+`signoff run` on both configurations and ended SIGNOFF PASS on each. column_core is simulated from its drawn
+layout, extracted with capacitance only by Magic, and every other block from its transistor schematic with
+estimated wire loads. Each figure is the worst over the five corners (tt_27C_1v80, ss_n40C_1v62,
+ff_125C_1v98, sf_n40C_1v62, fs_125C_1v62) and both ranges unless it says otherwise. The drawn core's own
+configuration (signoff/column_core.toml) found no DRC error and an LVS match, and caught its planted fault.
 
 | Figure | Specification | Result | Worst at |
 |---|---|---|---|
@@ -43,23 +43,27 @@ which ended SIGNOFF PASS (no DRC error, LVS match, planted fault caught).
 | Written pattern read as dot products, typical, both ranges | at most 1 count | 0 count | |
 | Written pattern read as dot products, every corner, fast | at most 1 count | 0 count | |
 | Gain error before trim, mean ± 3 sigma of 20 samples (typical) | within ±8 % | -4.9 % to +5.3 % | low power |
-| Gain error after the model's trim | within ±2 % | not built yet | |
-| Model code against the transistors | at most 1 count | not built yet | |
+| Gain error after the model's trim, mean ± 3 sigma of 20 samples (typical) | within ±2 % | -1.76 % to +0.88 % | low power |
+| Model code against the transistors at 0, 8 and 16 products | at most 1 count | 1 count | sf_n40C_1v62, low power (model 32, transistors 31) |
 | Bias loop phase margin | at least 55 deg | 80.1 deg | ff_125C_1v98, low power |
 | Start-up, bias and bitline settled after the supply ramp | at most 10 us | 3.40 us | sf_n40C_1v62, low power |
 | Comparator input offset, mean ± 3 sigma of 20 samples (our own row) | within ±5 mV | -3.5 to +2.5 mV | tt_27C_1v80, fast |
 | Comparator lag on the falling ramp (our own row) | at most 5 mV | 4.31 mV | fs_125C_1v62, fast |
-| Gain drift from -40 to 125 C at fixed trim (stretch) | within ±1 % | +0.36 % | fs_125C_1v62, low power |
 | Sequencer RTL bench failures, reset unknowns (Icarus) | 0 | 0, 0 | |
-| Sequencer routing and slack, slow and fast corners (`signoff sim` at 248cb68) | 0 violations, no negative slack | 0 violations, setup 5.281 ns, hold 0.227 ns | slow (setup), fast (hold) |
+| Sequencer routing violations (routed block) | 0 | 0 | |
+| Sequencer setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup 5.28 ns, hold 0.23 ns | slow (setup), fast (hold) |
+| Model INL over all 17 sums after trim (stretch) | at most 0.5 count | 0.76 count, missed | sf_n40C_1v62, low power |
+| Gain drift from -40 to 125 C at fixed trim (stretch) | within ±1 % | +0.36 % | fs_125C_1v62, low power |
 
 Every code of the conv bench (sums 1, 16, 0, 15 and 8) and of the pattern bench (six sums of a written pattern
-and its complement) below full scale is exact at every corner in both ranges. The low-power pattern runs at the
-four outer corners come from `signoff sim` at c03f0cc, since the function_corners row runs the fast range.
-Full scale reads 31 at sf_n40C_1v62 in the low-power range and 32 everywhere else. Supply current is measured
-over the full-scale conversion, sequencer and comparator included. The conversion's offset and gain at every
-corner are tabled in doc/design_notes.md (Offset and gain over the corners). The open items and their reasons
-are listed in `signoff/pending`.
+and its complement) below full scale is exact at every corner in both ranges. Full scale reads 31 at
+sf_n40C_1v62 in the low-power range and 32 everywhere else. Supply current is measured over the full-scale
+conversion, sequencer and comparator included. The three planted faults (a cancel one clock long in the RTL,
+a small comparator input pair, and trim legs at twice their width) were each caught by their row. The model
+INL row is a stretch row and gates nothing. It is missed at the cold corners in the low-power range, where the
+trim that the model finds in the fast range is one step below typical's (doc/design_notes.md, Model and trim).
+doc/datasheet.md gives every figure with its minimum, typical and maximum. `signoff/pending` lists what is
+still open.
 
 ## Use
 
@@ -85,15 +89,15 @@ places and routes the sequencer (see Sequencer flow).
 
 ## Run time
 
-The whole sign-off of the column took 36 minutes on 8 cores (2,152 s wall, 269 CPU-minutes) in the run at
-c03f0cc, and that of the drawn core (DRC, LVS, extraction and the bitline bench at every corner) under 3
-minutes at 8a43153. All of CI took 41 minutes (2,483 s wall, 308 CPU-minutes) on a clean clone of 18c8acf with
-an empty HOME, 1.4 minutes over the 40 we aim for. Both ended as in the Results above. The whole-column decks dominate. Each conv run is five conversions and a 16-row write, and
-alone at tt_27C_1v80 in the fast range it took 583 CPU-seconds on the schematic core and 683 on the extracted
-core (`signoff sim` at 3ca4304 and 8a43153, the second with other runs sharing the machine), about 2.0 and 2.3
-CPU-minutes a conversion. The plan's aim of 2 CPU-minutes a fast conversion is met on the schematic and missed
-by 15 % on the extracted core. Most of the time goes into the synthesised sequencer's transistors at each
-clock edge.
+All of CI took 41.4 minutes (2,482 s wall) on 8 cores on a clean clone of 0970681 with an empty HOME. The
+column's spec checks took 2,079 s and its three planted faults 308 s, and the drawn core's configuration
+(DRC, LVS, extraction and its bitline bench at every corner) under 2 minutes. Summed from the start and end of
+each run, the spec checks took about 273 CPU-minutes: 67 for the conv bench, 63 for the model bench (block
+decks and its whole-column run of three conversions), 60 for the trim bench (40 runs of block decks), 35 for
+the pattern bench and 21 for the comparator. A conv run now takes 313 s at tt_27C_1v80 in the fast range
+(`signoff sim` at 7146171), five conversions and a 16-row write, about 1.0 CPU-minute a conversion. Before
+that commit batch-mode ngspice ran the conv deck's transient twice (doc/design_notes.md, Model and trim).
+Most of a whole-column run goes into the synthesised sequencer's transistors at each clock edge.
 
 ## Model
 

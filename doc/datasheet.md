@@ -55,44 +55,87 @@ The weights are written through the write port before the conversion and are kep
 
 ## Characteristics
 
-The characteristics table is in [datasheet_table.md](datasheet_table.md). It is written by
-`scripts/datasheet.py` (`make datasheet`), which also draws the plots below, from the run folder of
-`signoff run signoff/cim_column.toml`. The table gives for every row of the sign-off its least, typical
-(tt_27C_1v80) and greatest value over the five corners (tt_27C_1v80, ss_n40C_1v62, ff_125C_1v98, sf_n40C_1v62,
-fs_125C_1v62), in each range where the row runs both. A figure that the run did not measure is marked so. The
-present table comes from the run at commit c03f0cc.
+The characteristics table is in [datasheet_table.md](datasheet_table.md). It gives for every row of the
+sign-off its least, typical (tt_27C_1v80) and greatest value over the five corners (tt_27C_1v80, ss_n40C_1v62,
+ff_125C_1v98, sf_n40C_1v62, fs_125C_1v62), in each range where the row runs both. `scripts/datasheet.py`
+(`make datasheet`) writes it and draws the plots below from the run folder of `signoff run
+signoff/cim_column.toml`. The present table and plots come from that run at commit 0970681, made by
+`bash .ci/run` on a clean clone, which ended SIGNOFF PASS.
 
 In that run column_core is simulated from its drawn layout, extracted with capacitance only by Magic, and every
 other block (replica bias, mirror, integrator, comparator, write driver and the synthesised sequencer) from its
 transistor netlist with estimated wire loads. The sign-off's values table labels these rows "schematic", and
 the characteristics table adds the extracted core where the netlist of a bench's runs holds it. The comparator
-rows come from the comparator alone, on its schematic, and the sequencer rows from its RTL bench in Icarus.
+rows come from the comparator alone, on its schematic, the sequencer's bench rows from its RTL bench in Icarus,
+and its routing and slack from the routed block. Rows marked "model" come from the Python model (model/),
+whose parameters the same run simulated at each corner.
 
-Not in this datasheet yet:
+| Main figure | Min | Typ | Max | Source |
+|---|---|---|---|---|
+| Code error at 0, 1, 8, 15, 16 products (trim 7), count | 0 | 0 | 1 | transistors; 16 products read 31 at sf_n40C_1v62, low power |
+| Conversion time, full scale, fast / low power, us | 1.120 / 4.401 | 1.120 / 4.480 | 1.121 / 4.481 | transistors |
+| Supply current at full activity, fast / low power, uA | 69.6 / 24.4 | 72.4 / 25.2 | 81.1 / 31.1 | transistors, conv bench |
+| Ratio error before trim, mean ± 3 sigma of 20 samples, % | -4.85 | +0.19 (fast mean) | +5.30 | typical, both ranges |
+| Ratio error after the model's trim, mean ± 3 sigma of 20 samples, % | -1.76 | -0.47 (fast mean) | +0.88 | model trim, transistor ratio, typical, both ranges |
+| Model code against the transistors, count | 0 | 0 | 1 | model against transistors |
+| Noise over the integration window, count rms | 0.022 | 0.025 (fast), 0.022 (low power) | 0.025 | .noise estimate, model bench |
 
-- the model's transfer curve and INL, the trimmed gain error and the model's agreement with the transistors,
-  because the Python model and its trim routine are not built;
-- the trim steps of the mirror, which the model bench will print;
-- the clamp noise, which will be a .noise estimate, since ngspice has no periodic noise analysis;
-- the sequencer's routing and slack, because its flow script is not built.
+## Conversion transfer
+
+![Model transfer and INL at every corner, with the transistor codes](plots/transfer.png)
+
+The lines give the model's code for every sum of 0 to 16 products at each corner, at the trim that the
+model finds in the fast range of that corner, and below them the distance of 2k·g + b from the middle of code
+2k's bin. Below 0.5 every sum reads exactly. The circles are the transistor codes of the conv bench for 1, 16,
+0, 15 and 8 products at trim 7. The transfer comes from `make records` on the block figures of the run at
+0970681 (build/model/transfer.csv). The model reads every sum exactly at every corner in the fast range. In the
+low-power range at ss_n40C_1v62 and sf_n40C_1v62 its trim is one step lower (6) than at typical, and 12 or 13
+to 16 products read one count low (INL 0.65 and 0.76 count, a stretch row). With trim 7, as in the conv bench,
+the transistors read every sum exactly there except 16 products at sf_n40C_1v62, which reads 31.
+
+Over 1,000 mismatch draws at each corner in both ranges, each draw trimmed on the model at typical in the fast
+range (`make records`, ratio sigma 1.60 % and comparator sigma 1.0 mV from the run's 20-sample benches, noise
+as estimated), every part reads every sum within one count, at every corner in both ranges.
+
+## Trim
+
+![Column-to-reference ratio against trim setting](plots/trim.png)
+
+Each trim step adds about 1.08 % to the column-to-reference ratio (model bench, ratio sweep on the drawn
+core, bias and mirror, every corner and range of the run at 0970681). Trim 7 reads between 0.997 and 1.002 at
+every corner. The trim is found once, in the fast range, as the lowest setting whose modelled all-ones
+conversion reads 32, and the same setting serves the low-power range. Over 20 mismatch samples at typical the
+model's setting ran from 4 to 9, and the transistor ratio error at that setting was -1.10 to +0.15 % in the
+fast range and -1.40 to +0.63 % in the low-power range (trim bench).
+
+The gain drifts from -40 to 125 C at fixed trim by +0.06 to +0.36 % on the nominal devices (drift bench,
+transistors). A trimmed part also keeps the mismatch part of its ratio error, which the trim holds fixed while
+gm/I moves it as 1/T. Over the 20 samples of the gain bench this adds -1.22 to +1.52 % from -40 to 125 C, so
+the worst sample drifts by +1.88 % (model, `make records` on the run at 0970681).
+
+## Noise
+
+The noise of cells, clamp and mirror is a .noise estimate, because ngspice has no periodic noise analysis.
+The column's output current density is integrated over the 16-clock integration window, and comes to 0.022
+to 0.025 count rms at every corner (model bench, run at 0970681). It is far below the comparator's offset
+(1.0 mV sigma, 0.05 count).
 
 ## Bitline regulation
 
 ![Bitline deviation against active cells](plots/bitline.png)
 
 The bitline moves from its 8-cell value by at most 1.1 mV over 1 to 16 active cells at every corner, in both
-ranges (limit 10 mV). It sits between 282 mV (ff_125C_1v98) and 462 mV (ss_n40C_1v62). From `signoff run
-signoff/cim_column.toml` at c03f0cc, bitline bench, column_core extracted.
+ranges (limit 10 mV). It sits between 282 mV (ff_125C_1v98) and 462 mV (ss_n40C_1v62). From the run at
+0970681, bitline bench, column_core extracted.
 
 ## Clamp loop
 
 ![Clamp loop gain and phase](plots/clamp_loop.png)
 
-The clamp's loop gain is broken at the cascode gate and shown with 1 and 16 active cells. Unity gain falls
-near 7.4 MHz with a phase margin of 82 to 85 degrees. The plot comes from one corner and range only, from
-`signoff sim signoff/cim_column.toml clamp_loop --corner tt_27C_1v80 --at fast=1` at commit 9004827 (the
-first with the bench's loop-gain output), column_core extracted. That run printed the same phase margins and
-unity-gain frequencies as the run at c03f0cc. The phase margin at every corner is in the characteristics table.
+The clamp's loop gain is broken at the cascode gate and shown with 1 and 16 active cells at every corner.
+Unity gain falls between 5.4 and 8.8 MHz. The phase margin is 70.0 to 82.3 degrees over 1 to 16 cells and at
+least 61.4 degrees at zero products (keep-alive alone, ff_125C_1v98, low power). From the run at 0970681,
+clamp_loop bench, column_core extracted.
 
 ## Supply current
 
@@ -102,7 +145,14 @@ The left plot gives the mean supply current over the full-scale conversion (16 a
 corner, sequencer and comparator included. At tt_27C_1v80 it is 72.4 uA in the fast range and 25.2 uA in the
 low-power range, and the highest is at ff_125C_1v98 (81.1 and 31.1 uA). The right plot shows the current
 averaged over each clock of that conversion at tt_27C_1v80. The peaks at clocks 6 and 22 fall on the phase
-edges. From `signoff run signoff/cim_column.toml` at c03f0cc, conv bench, column_core extracted.
+edges. From the run at 0970681, conv bench, column_core extracted.
+
+## Sequencer
+
+The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`) with a 20 ns clock. The routed
+block has no violation, and its worst slack with 5 % derates is +5.28 ns for setup (slow corner) and
++0.23 ns for hold (fast corner), from the flow bench of the run at 0970681. The column's decks simulate the
+synthesis netlist, as the README explains (Sequencer flow), and no LVS of the routed block is claimed.
 
 ## Core layout
 

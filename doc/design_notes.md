@@ -565,3 +565,80 @@ where 15 products read 29 (the 13-clock case above). At typical b = 0.78 and κ 
   col node (the mirror cascode drain is most of it) would let the offset come down by the same share.
 - The integrator bench's injection figures now include the delay of the precharge pulse (the column enters
   vint 0.9 to 1.5 ns after int_en), so they read as timing plus charge, and the offset bench splits them.
+
+## Model and trim
+
+The model (model/column.py) takes every part of 2k·g + b from the block decks listed in the README (Model),
+simulated by the model and trim benches at the run's corner, range and mismatch sample. The whole-column
+transistor run of the model bench converts 0, 8 and 16 products at trim 7 with the weights set as latch
+states.
+
+### Block figures at typical
+
+`signoff sim signoff/cim_column.toml model --corner C --at fast=F` on the tree committed as 0970681, drawn
+core extracted, every other block from its schematic. κ is the model's, b and g at trim 7.
+
+| Corner | Range | κ | g | b | Model codes 0 8 16 | Transistor codes | INL at the model's trim |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | fast | 0.9868 | 0.9864 | 0.743 | 0 16 32 | 0 16 32 | 0.24 (trim 7) |
+| fs_125C_1v62 | fast | 0.9822 | 0.9806 | 0.786 | 0 16 32 | 0 16 32 | 0.33 (trim 7) |
+| ff_125C_1v98 | fast | 0.9847 | 0.9851 | 0.735 | 0 16 32 | 0 16 32 | 0.24 (trim 7) |
+| ss_n40C_1v62 | low power | 0.9903 | 0.9883 | 0.587 | 0 16 32 | 0 16 32 | 0.65 (trim 6) |
+| sf_n40C_1v62 | low power | 0.9878 | 0.9852 | 0.576 | 0 16 32 | 0 16 31 | 0.76 (trim 6) |
+
+The model's b follows the offset table above to within 0.04 count in the fast range (0.78 and 0.82 at tt and
+fs). Its κ runs 0.3 % above the offset bench's at typical (0.9868 against 0.9838), so at sf_n40C_1v62 in the
+low-power range, where the transistors read 31 for 16 products with 32g + b at 31.99, the model reads 32. The
+clamp and mirror noise over the integration window is a .noise estimate of 0.022 to 0.025 count rms.
+
+The INL row (a stretch row) is missed at the cold corners in the low-power range. There the model's trim,
+found in the fast range of the same corner, is one step lower than at typical, and the low-power range's
+smaller offset leaves 2k·g + b for 16 products 0.65 to 0.76 count below the middle of its bin.
+
+### Trim
+
+`signoff sim signoff/cim_column.toml trim --corner tt_27C_1v80 --at fast=0,1 --samples 20` on the same tree,
+and the trim bench of `bash .ci/run` at 0970681, read alike: the model's setting ran from 4 to 9 over the 20
+samples. The transistor ratio error at that setting was −1.10 to +0.15 % in the fast range and −1.40 to
++0.63 % in the low-power range, and the worst mean ± 3σ was −1.76 % (low power) against the ±2 % limit. The
+model puts (1 − b/32)/κ at 0.990 at typical, at the low edge of its band, so the trimmed ratio sits below 1
+on average (−0.47 % in the fast range) and the low side holds the smaller margin.
+
+### Records
+
+`make records` (python3 -m model.records) on the block figures of the run at 0970681 (model bench at every
+corner and range, 20-sample gain, comparator and trim benches, drift bench), seed 20261225, model only:
+
+- Code error over 1,000 draws at each corner in both ranges, each draw one part with its ratio (σ 1.60 %) and
+  comparator (σ 1.0 mV) offsets, trimmed on the model at typical in the fast range, its ratio offset scaled as
+  1/T at the other corners, and noise drawn for each conversion from the .noise estimate. Every part at every
+  corner reads every one of 0, 1, 8, 15 and 16 products within one count. The share of parts that read all
+  five exactly is 62 to 99 % in the fast range and 34 to 65 % in the low-power range. The misses are the full
+  scale, where a trim that only just reads 32 in the fast range is up to about 0.2 count short in the low-power
+  range, whose offset is smaller by the comparator's fast-ramp lag.
+- Transfer and INL of all 17 sums at the model's trim of each corner: exact at every corner in the fast
+  range (INL 0.24 to 0.45 count) and at tt, ff and fs in the low-power range (0.41 to 0.45). At ss_n40C_1v62
+  and sf_n40C_1v62 in the low-power range the fast-range trim is 6, and 13 to 16 products (ss) or 12 to 16
+  (sf) read one count low, INL 0.65 and 0.76. This is the stretch row's miss.
+- Gain drift from −40 to 125 C at fixed trim: +0.06 to +0.36 % on the nominal devices (drift bench), and the
+  mismatch part of the 20 gain-bench samples adds −1.22 to +1.52 %, so the worst sample drifts +1.88 %
+  against the stretch row's ±1 %, which runs the nominal devices only (design review, C6).
+
+### Failures met
+
+- **The conv deck ran twice.** ngspice in batch mode runs the netlist's analysis again after the control
+  section when the deck has .meas lines, so every conv run simulated its transient twice with the same
+  result (740 s at tt_27C_1v80 fast in the run at c03f0cc, two "Doing analysis" lines in its log). The
+  deck now ends its control section with quit, and the same run took 313 s.
+- **κ from a twin mirror.** The first model integrator deck read the column's DC current from a second mirror
+  fed like the first. In a mismatch sample the twins differ by the mirror's own mismatch (σ about 1.7 %),
+  so one sample read κ = 1.0036, the trim stopped at setting 5 and the ratio there was −2.1 %. The deck now
+  reads the DC currents of the same mirror, reference and cancel stacks as they flow into their dump
+  nodes just before integration.
+- **κ from stand-ins.** With the integrator bench's stand-in column (a PMOS cascode with vcp held at
+  vdd − 0.75 V) κ came to 0.943 at fs_125C_1v62 fast, where the transistors give about 0.982, because the
+  stand-in's cascode leaves saturation near the top of the ramp at that bias. The deck now drives the
+  integrator from the drawn core, the replica bias and the mirror.
+- **A slow ratio sweep.** The first sweep re-parsed the deck for every point and took 175 s for 64
+  points. It now alters the sources in place, runs KLU and reads each trim at 16 cells only (the keep-alive
+  scales with the same legs), 22 s for 22 points.
