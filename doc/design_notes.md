@@ -389,6 +389,10 @@ occurred.
   vdd - 0.75 V from an ideal source, and no single vcp keeps the ratio flat over the integrator's range cold,
   or hot at 1.62 V. This is the open item "Mirror cascode bias" above. The offset work made every mirror unit
   its own instance but left the cascode bias as it was, so the second run misses the row as the first did.
+  With the replica bias's own vcp, the model bench's ratio sweep (drawn core, bias and mirror, CI run at
+  0970681) still moves the column-to-reference ratio by 0.37 % at ss_n40C_1v62 and 1.07 % at fs_125C_1v62
+  in the fast range from 0.70 to 1.37 V, so the mirror's headroom at the top of the range sets the row, not
+  the bench's bias. The model carries that change in its gain (README, Model).
 - The bitline and mirror figures are DC figures of circuits without poly resistors, so the two ss crossings
   read the same.
 - The integrator bench drives the capacitor from its own bench currents, so its peak does not include the
