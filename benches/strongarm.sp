@@ -31,6 +31,8 @@ strongarm comparator decision, hold, kickback, offset and lag on the falling ram
 * ramp that reaches vcm + target at the third strobe after enable, falling at ramp_on times the
 * range's de-integration slope (zero for the static offset).
 .param search=0 target=0 ramp_on=0 shift=0
+* decisions = 0 runs the offset and lag searches alone, for the model's block figures.
+.param decisions=1
 .param keep={1 - search}
 .param tmeasure={10n + 3 * tclk}
 .param ramp_stop={tmeasure + 5n}
@@ -92,6 +94,7 @@ xload clk q rst_n vss vss vddl vddl qff sky130_fd_sc_hd__dfrtn_1
 
 .csparam tclk_cs={tclk}
 .csparam supply_cs={vdd}
+.csparam decisions_cs={decisions}
 
 .control
 set num_threads=1
@@ -115,8 +118,11 @@ let seen_high = 0
 let vin_low = 0
 let vin_high = 0
 let step = 0
+let decisions = decisions_cs
+let last_pass = 1 + decisions_cs
 
 * DECISION CASES
+if decisions eq 1
 let tstop = 10e-9 + 11*period + 2e-9
 tran 10p $&tstop
 
@@ -236,6 +242,7 @@ echo "errors = $&errors"
 echo "kick_mv = $&kick_max"
 echo "idd_ua = $&idd_ua"
 echo "idle_ua = $&idle_ua"
+end
 
 * THRESHOLD SEARCHES
 * Bisection on the input at the third strobe after enable, a short transient a step. The
@@ -245,7 +252,7 @@ echo "idle_ua = $&idle_ua"
 * exactly that much.
 alterparam search = 1
 let const.pass = 0
-while const.pass le 2
+while const.pass le const.last_pass
   if const.pass eq 1
     alterparam ramp_on = 1
   else
@@ -295,10 +302,12 @@ end
 
 * Offset is the input at which the decision flips, lag the extra input that the falling ramp
 * needs on top of it. A positive lag counts strobes that already see inp below inn.
-let check_mv = const.results[0] - const.results[2]
-echo "check_mv = $&check_mv"
-if abs(check_mv - 3) gt 0.3
-  let const.search_ok = 0
+if const.decisions eq 1
+  let check_mv = const.results[0] - const.results[2]
+  echo "check_mv = $&check_mv"
+  if abs(check_mv - 3) gt 0.3
+    let const.search_ok = 0
+  end
 end
 if const.search_ok
   let offset_mv = const.results[0]

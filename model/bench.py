@@ -60,7 +60,8 @@ def parameters(corner, fast, tag, with_noise=True):
     """Every block figure of the model at one corner and range."""
     ratios = sweep(corner, fast, f"ratio_{tag}")
     kappa, edges, count_v = integrator(corner, fast, f"integrator_{tag}")
-    comparator = corner.run("strongarm.sp", f"strongarm_{tag}", fast=fast, needed=["offset_mv", "lag_mv"])
+    comparator = corner.run("strongarm.sp", f"strongarm_{tag}", fast=fast, params={"decisions": 0},
+                            needed=["offset_mv", "lag_mv"])
     leakage = corner.run("leakage.sp", f"leakage_{tag}", fast=fast, needed=["leak_pa_0v70", "leak_pa_1v00"])
     noise_count = noise(corner, fast, f"noise_{tag}", count_v) if with_noise else 0.0
     return Parameters(
@@ -117,9 +118,10 @@ def trim_bench(corner):
     if corner.fast:
         error = column.ratio(fast, setting) - 1
     else:
-        low_power = sweep(corner, False, "ratio_low_power")
-        full, keep = low_power["full"], low_power["keep"]
-        error = (full[setting] - keep * full[setting] / full[TYPICAL_TRIM]) / CELLS - 1
+        found = corner.run("ratio_setting.sp", "ratio_low_power", fast=False, params={"setting": setting},
+                           needed=["column_k0", "column_k16", "full_setting"])
+        keep = found["column_k0"] * found["full_setting"] / found["column_k16"]
+        error = (found["full_setting"] - keep) / CELLS - 1
     return [f"trim = {setting}", f"err_pct = {100 * error:.4f}",
             f"model_level_32 = {column.level(fast, CELLS, setting):.4f}"]
 

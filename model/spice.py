@@ -33,13 +33,17 @@ class Corner:
     def run(self, deck, label, fast=None, params=None, needed=()):
         """One ngspice run of benches/DECK at this corner, in the given range. Returns its figures."""
         source = ROOT / "benches" / deck
-        body = source.read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
+        body = source.read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT)).rstrip()
+        if not body.lower().endswith(".end"):
+            raise ModelError(f"{source} does not end with .end")
         settings = dict(params or {})
         if fast is not None:
             settings["fast"] = 1 if fast else 0
-        lines = [f"{label} at {self.name}", f".include {self.header}"]
+
+        # The last definition of a parameter wins, so the settings follow the deck's own defaults.
+        lines = [f"{label} at {self.name}", f".include {self.header}", f".include {self.netlist}", body[:-4]]
         lines += [f".param {name}={value}" for name, value in settings.items()]
-        lines += [f".include {self.netlist}", body]
+        lines += [".end"]
         path = self.folder / f"{label}.sp"
         path.write_text("\n".join(lines))
         log = self.folder / f"{label}.log"

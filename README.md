@@ -113,7 +113,7 @@ run's corner, range and mismatch sample, through the header and netlists that si
 | κ | (B(16) − B(1)) over the DC column charge of the same two sums | benches/model_integrator.sp |
 | keep-alive against cancel | κ · 16 · keep/8 − 12 · cancel/8 | ratio_sweep.sp |
 | phase edges | B(k) − κ · column charge + cancel charge | model_integrator.sp |
-| comparator | (lag − offset)/count | benches/strongarm.sp |
+| comparator | (lag − offset)/count | benches/strongarm.sp, its two threshold searches alone |
 | leakage | current into vint over 16 + 2k clocks, in counts | benches/leakage.sp |
 | noise e | column output current density integrated over the 16-clock window, rms in counts | benches/column_noise.sp (.noise) |
 
@@ -130,7 +130,8 @@ that reads 32.
   model.inl_count, the largest distance of 2k·g + b from the middle of code 2k's bin over all 17 sums at the
   model's trim, found in the fast range of the same corner.
 - The trim bench finds the setting on the model in the fast range of each mismatch sample and prints
-  trim.err_pct, the transistor ratio error at that setting in the run's range.
+  trim.err_pct, the transistor ratio error at that setting in the run's range (in the low-power range from
+  benches/ratio_setting.sp, which reads that setting alone).
 - `make records` takes the records too long for CI from the block figures of the last sign-off run into
   build/model/: the code error over 1,000 mismatch draws at each corner in both ranges, the transfer and INL of
   all 17 sums, and the drift of the trimmed samples. Their last results are in doc/design_notes.md.
