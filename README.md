@@ -22,7 +22,7 @@ iref -> replica_bias (range) -> vb -+-> 16 bit cells + keep-alive -> bl -> colum
 
 ## Results
 
-All figures below come from `bash .ci/run` on a clean clone of commit 0970681 with an empty HOME, which ran
+All figures below come from `bash .ci/run` on a clean clone of commit 39660dc with an empty HOME, which ran
 `signoff run` on both configurations and ended SIGNOFF PASS on each. column_core is simulated from its drawn
 layout, extracted with capacitance only by Magic, and every other block from its transistor schematic with
 estimated wire loads. Each figure is the worst over the five corners (tt_27C_1v80, ss_n40C_1v62,
@@ -89,15 +89,19 @@ places and routes the sequencer (see Sequencer flow).
 
 ## Run time
 
-All of CI took 41.4 minutes (2,482 s wall) on 8 cores on a clean clone of 0970681 with an empty HOME. The
-column's spec checks took 2,079 s and its three planted faults 308 s, and the drawn core's configuration
+All of CI took 40.2 minutes (2,410 s wall) on 8 cores on a clean clone of 39660dc with an empty HOME. The
+column's spec checks took 2,011 s and its three planted faults 309 s, and the drawn core's configuration
 (DRC, LVS, extraction and its bitline bench at every corner) under 2 minutes. Summed from the start and end of
-each run, the spec checks took about 273 CPU-minutes: 67 for the conv bench, 63 for the model bench (block
-decks and its whole-column run of three conversions), 60 for the trim bench (40 runs of block decks), 35 for
-the pattern bench and 21 for the comparator. A conv run now takes 313 s at tt_27C_1v80 in the fast range
-(`signoff sim` at 7146171), five conversions and a 16-row write, about 1.0 CPU-minute a conversion. Before
-that commit batch-mode ngspice ran the conv deck's transient twice (doc/design_notes.md, Model and trim).
-Most of a whole-column run goes into the synthesised sequencer's transistors at each clock edge.
+each run, the spec checks took about 263 CPU-minutes: 80 for the conv bench, 56 for the model bench (block
+decks and its whole-column run of three conversions), 40 for the trim bench (40 runs of block decks), 39 for
+the pattern bench and 20 for the comparator. Two earlier runs of the same benches took 41.4 minutes (0970681)
+and 46.1 minutes (7ca1852, spec checks 2,385 s). The model benches now run the comparator's two threshold
+searches alone and the trim bench reads the low-power ratio at its one setting, which took 20 CPU-minutes off
+the trim bench. The spread between runs of the same tree is several minutes, so the margin to 45 minutes is
+thin. A conv run takes 313 s at tt_27C_1v80 in the fast range (`signoff sim` at 7146171), five conversions and a
+16-row write, about 1.0 CPU-minute a conversion. Before that commit batch-mode ngspice ran the conv deck's
+transient twice (doc/design_notes.md, Model and trim). Most of a whole-column run goes into the synthesised
+sequencer's transistors at each clock edge.
 
 ## Model
 

@@ -59,7 +59,7 @@ The characteristics table is in [datasheet_table.md](datasheet_table.md). It giv
 sign-off its least, typical (tt_27C_1v80) and greatest value over the five corners (tt_27C_1v80, ss_n40C_1v62,
 ff_125C_1v98, sf_n40C_1v62, fs_125C_1v62), in each range where the row runs both. `scripts/datasheet.py`
 (`make datasheet`) writes it and draws the plots below from the run folder of `signoff run
-signoff/cim_column.toml`. The present table and plots come from that run at commit 0970681, made by
+signoff/cim_column.toml`. The present table and plots come from that run at commit 39660dc, made by
 `bash .ci/run` on a clean clone, which ended SIGNOFF PASS.
 
 In that run column_core is simulated from its drawn layout, extracted with capacitance only by Magic, and every
@@ -88,7 +88,7 @@ The lines give the model's code for every sum of 0 to 16 products at each corner
 model finds in the fast range of that corner, and below them the distance of 2k·g + b from the middle of code
 2k's bin. Below 0.5 every sum reads exactly. The circles are the transistor codes of the conv bench for 1, 16,
 0, 15 and 8 products at trim 7. The transfer comes from `make records` on the block figures of the run at
-0970681 (build/model/transfer.csv). The model reads every sum exactly at every corner in the fast range. In the
+39660dc (build/model/transfer.csv). The model reads every sum exactly at every corner in the fast range. In the
 low-power range at ss_n40C_1v62 and sf_n40C_1v62 its trim is one step lower (6) than at typical, and 12 or 13
 to 16 products read one count low (INL 0.65 and 0.76 count, a stretch row). With trim 7, as in the conv bench,
 the transistors read every sum exactly there except 16 products at sf_n40C_1v62, which reads 31.
@@ -102,7 +102,7 @@ as estimated), every part reads every sum within one count, at every corner in b
 ![Column-to-reference ratio against trim setting](plots/trim.png)
 
 Each trim step adds about 1.08 % to the column-to-reference ratio (model bench, ratio sweep on the drawn
-core, bias and mirror, every corner and range of the run at 0970681). Trim 7 reads between 0.997 and 1.002 at
+core, bias and mirror, every corner and range of the run at 39660dc). Trim 7 reads between 0.997 and 1.002 at
 every corner. The trim is found once, in the fast range, as the lowest setting whose modelled all-ones
 conversion reads 32, and the same setting serves the low-power range. Over 20 mismatch samples at typical the
 model's setting ran from 4 to 9, and the transistor ratio error at that setting was -1.10 to +0.15 % in the
@@ -111,13 +111,13 @@ fast range and -1.40 to +0.63 % in the low-power range (trim bench).
 The gain drifts from -40 to 125 C at fixed trim by +0.06 to +0.36 % on the nominal devices (drift bench,
 transistors). A trimmed part also keeps the mismatch part of its ratio error, which the trim holds fixed while
 gm/I moves it as 1/T. Over the 20 samples of the gain bench this adds -1.22 to +1.52 % from -40 to 125 C, so
-the worst sample drifts by +1.88 % (model, `make records` on the run at 0970681).
+the worst sample drifts by +1.88 % (model, `make records` on the run at 39660dc).
 
 ## Noise
 
 The noise of cells, clamp and mirror is a .noise estimate, because ngspice has no periodic noise analysis.
 The column's output current density is integrated over the 16-clock integration window, and comes to 0.022
-to 0.025 count rms at every corner (model bench, run at 0970681). It is far below the comparator's offset
+to 0.025 count rms at every corner (model bench, run at 39660dc). It is far below the comparator's offset
 (1.0 mV sigma, 0.05 count).
 
 ## Bitline regulation
@@ -126,7 +126,7 @@ to 0.025 count rms at every corner (model bench, run at 0970681). It is far belo
 
 The bitline moves from its 8-cell value by at most 1.1 mV over 1 to 16 active cells at every corner, in both
 ranges (limit 10 mV). It sits between 282 mV (ff_125C_1v98) and 462 mV (ss_n40C_1v62). From the run at
-0970681, bitline bench, column_core extracted.
+39660dc, bitline bench, column_core extracted.
 
 ## Clamp loop
 
@@ -134,7 +134,7 @@ ranges (limit 10 mV). It sits between 282 mV (ff_125C_1v98) and 462 mV (ss_n40C_
 
 The clamp's loop gain is broken at the cascode gate and shown with 1 and 16 active cells at every corner.
 Unity gain falls between 5.4 and 8.8 MHz. The phase margin is 70.0 to 82.3 degrees over 1 to 16 cells and at
-least 61.4 degrees at zero products (keep-alive alone, ff_125C_1v98, low power). From the run at 0970681,
+least 61.4 degrees at zero products (keep-alive alone, ff_125C_1v98, low power). From the run at 39660dc,
 clamp_loop bench, column_core extracted.
 
 ## Supply current
@@ -145,13 +145,13 @@ The left plot gives the mean supply current over the full-scale conversion (16 a
 corner, sequencer and comparator included. At tt_27C_1v80 it is 72.4 uA in the fast range and 25.2 uA in the
 low-power range, and the highest is at ff_125C_1v98 (81.1 and 31.1 uA). The right plot shows the current
 averaged over each clock of that conversion at tt_27C_1v80. The peaks at clocks 6 and 22 fall on the phase
-edges. From the run at 0970681, conv bench, column_core extracted.
+edges. From the run at 39660dc, conv bench, column_core extracted.
 
 ## Sequencer
 
 The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`) with a 20 ns clock. The routed
 block has no violation, and its worst slack with 5 % derates is +5.28 ns for setup (slow corner) and
-+0.23 ns for hold (fast corner), from the flow bench of the run at 0970681. The column's decks simulate the
++0.23 ns for hold (fast corner), from the flow bench of the run at 39660dc. The column's decks simulate the
 synthesis netlist, as the README explains (Sequencer flow), and no LVS of the routed block is claimed.
 
 ## Core layout

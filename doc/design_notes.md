@@ -602,7 +602,7 @@ smaller offset leaves 2k·g + b for 16 products 0.65 to 0.76 count below the mid
 ### Trim
 
 `signoff sim signoff/cim_column.toml trim --corner tt_27C_1v80 --at fast=0,1 --samples 20` on the same tree,
-and the trim bench of `bash .ci/run` at 0970681, read alike: the model's setting ran from 4 to 9 over the 20
+and the trim bench of `bash .ci/run` at 0970681 and 39660dc, read alike: the model's setting ran from 4 to 9 over the 20
 samples. The transistor ratio error at that setting was −1.10 to +0.15 % in the fast range and −1.40 to
 +0.63 % in the low-power range, and the worst mean ± 3σ was −1.76 % (low power) against the ±2 % limit. The
 model puts (1 − b/32)/κ at 0.990 at typical, at the low edge of its band, so the trimmed ratio sits below 1
@@ -610,7 +610,7 @@ on average (−0.47 % in the fast range) and the low side holds the smaller marg
 
 ### Records
 
-`make records` (python3 -m model.records) on the block figures of the run at 0970681 (model bench at every
+`make records` (python3 -m model.records) on the block figures of the run at 39660dc (model bench at every
 corner and range, 20-sample gain, comparator and trim benches, drift bench), seed 20261225, model only:
 
 - Code error over 1,000 draws at each corner in both ranges, each draw one part with its ratio (σ 1.60 %) and
@@ -646,3 +646,8 @@ corner and range, 20-sample gain, comparator and trim benches, drift bench), see
 - **A slow ratio sweep.** The first sweep re-parsed the deck for every point and took 175 s for 64
   points. It now alters the sources in place, runs KLU and reads each trim at 16 cells only (the keep-alive
   scales with the same legs), 22 s for 22 points.
+- **CI over 45 minutes.** With the model and trim benches in, CI took 41.4 minutes at 0970681 and 46.1 at
+  7ca1852 on the same benches, the trim bench alone 60 CPU-minutes. The model benches now run the
+  comparator's two threshold searches without its decision cases and 3 mV check, and the trim bench reads
+  the low-power ratio at its one setting (benches/ratio_setting.sp) in place of a 22-point sweep. Every
+  model and trim figure read the same, and CI took 40.2 minutes at 39660dc, the trim bench 40 CPU-minutes.
