@@ -95,7 +95,8 @@ column's spec checks took 2,011 s and its three planted faults 309 s, and the dr
 each run, the spec checks took about 263 CPU-minutes: 80 for the conv bench, 56 for the model bench (block
 decks and its whole-column run of three conversions), 40 for the trim bench (40 runs of block decks), 39 for
 the pattern bench and 20 for the comparator. Two earlier runs of the same benches took 41.4 minutes (0970681)
-and 46.1 minutes (7ca1852, spec checks 2,385 s). The model benches now run the comparator's two threshold
+and 46.1 minutes (7ca1852, spec checks 2,385 s), and a later one at 9fe50ec, which changed only docs and
+plots, took 43.5 minutes (2,612 s) with the same verdicts. The model benches now run the comparator's two threshold
 searches alone and the trim bench reads the low-power ratio at its one setting, which took 20 CPU-minutes off
 the trim bench. The spread between runs of the same tree is several minutes, so the margin to 45 minutes is
 thin. A conv run takes 313 s at tt_27C_1v80 in the fast range (`signoff sim` at 7146171), five conversions and a
