@@ -47,7 +47,7 @@ test: all unit signoff
 
 # ONE TYPICAL CONVERSION
 conv: all
-	$(SIGNOFF) sim signoff/cim_column.toml conv --corner $(CORNER) --at fast=$(FAST)
+	$(SIGNOFF) sim signoff/cim_column.toml conversion --corner $(CORNER) --at fast=$(FAST)
 
 # OFFSET AND GAIN OF ONE CORNER
 offset: all

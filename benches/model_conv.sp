@@ -5,9 +5,11 @@ model conv: whole column, all-ones weights set by .ic, conversions of 0, 8 and 1
 * TIMING
 .param tclk = {20n + (1 - fast) * 60n}
 .param tedge = 0.2n
-.param n0 = {fast > 0.5 ? 22 : 6}
+* The deck starts from its operating point with the latches set, so six clocks after reset
+* are enough before the first start. Each slot is the code plus 28 clocks, as in the conv deck.
+.param n0 = 6
 .param e0 = {n0 * tclk}
-.param e1 = {e0 + 32 * tclk}
+.param e1 = {e0 + 28 * tclk}
 .param e2 = {e1 + 44 * tclk}
 .param tstop = {e2 + 60 * tclk}
 .csparam tclk = {tclk}
@@ -106,7 +108,8 @@ cloaddone done 0 22f
 .include $ROOT/benches/column_ones.sp
 
 .options klu method=gear
-.tran 2n {tstop}
+* The largest step is an eighth of a clock. The edges set the step everywhere else.
+.tran 2n {tstop} 0 {tclk / 8}
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ model integrator: the column's charge on vint against its DC currents, with the 
 .param e0 = {tclk}
 .param e6 = {e0 + 6*tclk}
 .param e8 = {e6 + 2*tclk}
-.param e20 = {e6 + 14*tclk}
+.param e21 = {e6 + 15*tclk}
 .param e22 = {e0 + 22*tclk}
 .param eend = {e22 + (2*nact + 2)*tclk}
 .param erst = {eend + tclk}
@@ -19,7 +19,7 @@ vdd vdd 0 {vdd}
 * pulse sources behind 1 kOhm, 100 ps edges, one clock of idle reset before E0
 vrst rst_src 0 pwl(0 {vdd} {e6} {vdd} {e6 + tedge} 0 {erst} 0 {erst + tedge} {vdd})
 vint_en int_src 0 pwl(0 0 {e6} 0 {e6 + tedge} {vdd} {e22} {vdd} {e22 + tedge} 0)
-vcan_en can_src 0 pwl(0 0 {e8} 0 {e8 + tedge} {vdd} {e20} {vdd} {e20 + tedge} 0)
+vcan_en can_src 0 pwl(0 0 {e8} 0 {e8 + tedge} {vdd} {e21} {vdd} {e21 + tedge} 0)
 vdeint_en deint_src 0 pwl(0 0 {e22} 0 {e22 + tedge} {vdd} {eend} {vdd} {eend + tedge} 0)
 rrst rst_src rst_int 1k
 rint int_src int_en 1k
@@ -75,13 +75,14 @@ vcansense can can_cd 0
 vpclk pclk 0 {tclk}
 vpe6 pe6 0 {e6}
 vpe8 pe8 0 {e8}
-vpe20 pe20 0 {e20}
+vpe21 pe21 0 {e21}
 vpe22 pe22 0 {e22}
 vpend pend 0 {eend}
 vperst perst 0 {erst}
-vpstop pstop 0 {tstop}
 
 xdut col ref can vint vth rst_int int_en can_en deint_en vdd 0 integrator
+
+.csparam tclk_cs = {tclk}
 
 .control
 set num_threads=1
@@ -93,15 +94,15 @@ set num_threads=1
 foreach k 16 1
   alterparam nact = $k
   reset
-  op
-  let tstop = v(pstop)
-  let tmax = v(pclk)/40
-  save vint vth pclk pe6 pe8 pe20 pe22 pend i(vcolsense) i(vcansense) i(vrefsense)
+  * tstop for this nact, erst + 6.5 clocks with erst = (26 + 2 nact) clocks. An eighth of a clock as
+  * the largest step reads b within 0.001 count of a fortieth.
+  let tstop = tclk_cs*(32.5 + 2*$k)
+  let tmax = tclk_cs/8
+  save vint vth pclk pe6 pe8 pe21 pe22 pend i(vcolsense) i(vcansense) i(vrefsense)
   tran 10p $&tstop 0 $&tmax
   let tclk = v(pclk)[0]
   let t6 = v(pe6)[0]
   let t8 = v(pe8)[0]
-  let t20 = v(pe20)[0]
   let t22 = v(pe22)[0]
   let te = t22 + tclk
   let tf = t22 + 3*tclk
@@ -124,7 +125,7 @@ foreach k 16 1
   let deint_line = ve + count
   let b = (deint_line - vthe)/count
   let q_col = 16*qcol/qref
-  let q_can = 12*qcan/qref
+  let q_can = 13*qcan/qref
   echo "b_k$k = $&b"
   echo "qcol_k$k = $&q_col"
   echo "qcan_k$k = $&q_can"

@@ -106,7 +106,7 @@ cloaddone done 0 22f
 .include $ROOT/benches/column_ones.sp
 
 .options klu method=gear
-.tran 2n {tstop}
+.tran 2n {tstop} 0 {tclk / 8}
 
 .control
 set num_threads=1
@@ -115,7 +115,7 @@ run
 write offset.raw v(clk) v(vth) v(xdut.vint) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 * Times are clock edges after the sampling edge ts of each start: integration from ts + 6T,
-* cancel from ts + 8T to ts + 20T, de-integration from ts + 22T, strobe j at ts + (23 + j)T.
+* cancel from ts + 8T to ts + 21T, de-integration from ts + 22T, strobe j at ts + (23 + j)T.
 let starts = vector(3)
 let starts[0] = e0
 let starts[1] = e1
@@ -150,15 +150,15 @@ let index = 0
 while index lt 3
   let ts = starts[index]
   let k = sums[index]
-  foreach name vpre vthp v79 v9 v18 v205 v219 v225 v235 vthe
+  foreach name vpre vthp v65 v79 v9 v18 v215 v225 v235 vthe
     let $name = -1e9
   end
   let tpre = ts + 5.75*t
   let t79 = ts + 7.9*t
   let t9 = ts + 9*t
   let t18 = ts + 18*t
-  let t205 = ts + 20.5*t
-  let t219 = ts + 21.9*t
+  let t65 = ts + 6.5*t
+  let t215 = ts + 21.5*t
   let t225 = ts + 22.5*t
   let t235 = ts + 23.5*t
   meas tran vpre find v(xdut.vint) at=$&tpre
@@ -166,12 +166,12 @@ while index lt 3
   meas tran v79 find v(xdut.vint) at=$&t79
   meas tran v9 find v(xdut.vint) at=$&t9
   meas tran v18 find v(xdut.vint) at=$&t18
-  meas tran v205 find v(xdut.vint) at=$&t205
-  meas tran v219 find v(xdut.vint) at=$&t219
+  meas tran v65 find v(xdut.vint) at=$&t65
+  meas tran v215 find v(xdut.vint) at=$&t215
   meas tran v225 find v(xdut.vint) at=$&t225
   meas tran v235 find v(xdut.vint) at=$&t235
   meas tran vthe find v(vth) at=$&t225
-  foreach name vpre vthp v79 v9 v18 v205 v219 v225 v235 vthe
+  foreach name vpre vthp v65 v79 v9 v18 v215 v225 v235 vthe
     if $name lt -1e8
       echo "offset: measurement $name failed at k = $&k"
       let failures = failures + 1
@@ -179,16 +179,16 @@ while index lt 3
   end
 
   * straight-line fits of each phase, extrapolated to its clock edges; the first two integration
-  * clocks have the same currents as the last two
+  * clocks and the last one have no cancel current
   let slope1 = (v18 - v9)/(9*t)
-  let slope2 = (v219 - v205)/(1.4*t)
+  let slope2 = (v79 - v65)/(1.4*t)
   let slope3 = (v235 - v225)/t
   let start_line = v79 - 1.9*t*slope2
   let first_line = v79 + 0.1*t*slope2
   let cancel_on_line = v9 - t*slope1
-  let cancel_line1 = v9 + 11*t*slope1
-  let cancel_line2 = v205 - 0.5*t*slope2
-  let end_line = v205 + 1.5*t*slope2
+  let cancel_line1 = v9 + 12*t*slope1
+  let cancel_line2 = v215 - 0.5*t*slope2
+  let end_line = v215 + 0.5*t*slope2
   let deint_line = v225 - 0.5*t*slope3
 
   let reset_err = (vpre - vthp)/count

@@ -7,19 +7,21 @@ pattern: weight pattern and its complement written through the bit cells, read w
 * Expected codes 14, 10, 4, then 18, 6, 12.
 .param tclk = {20n + (1 - fast) * 60n}
 .param tedge = 0.2n
+* Each slot is the code plus 28 clocks, as in the conv deck. The second write starts once the
+* third conversion's done has passed.
 .param nwrite = {fast > 0.5 ? 22 : 6}
-.param slot = 48
 .param w1 = 30n
 .param e0 = {nwrite * tclk}
-.param e1 = {e0 + slot * tclk}
-.param e2 = {e1 + slot * tclk}
-.param w2 = {e2 + 32 * tclk}
-.param e3 = {e2 + (32 + nwrite) * tclk}
-.param e4 = {e3 + slot * tclk}
-.param e5 = {e4 + slot * tclk}
+.param e1 = {e0 + 42 * tclk}
+.param e2 = {e1 + 38 * tclk}
+.param w2 = {e2 + 30 * tclk}
+.param e3 = {e2 + (30 + nwrite) * tclk}
+.param e4 = {e3 + 46 * tclk}
+.param e5 = {e4 + 34 * tclk}
 .param tstop = {e5 + 44 * tclk}
 
 .include $ROOT/benches/column_pins.sp
+.include $ROOT/benches/column_dut.sp
 
 * START
 vstart start_source 0 pwl(0 0
@@ -116,7 +118,8 @@ vwl15 wl_source15 0 pwl(0 0 {w1 + 300n} 0 {w1 + 300n + tedge} {vdd} {w1 + 310n} 
 + {w2 + 300n} 0 {w2 + 300n + tedge} {vdd} {w2 + 310n} {vdd} {w2 + 310n + tedge} 0)
 
 .options klu method=gear
-.tran 2n {tstop}
+* The largest step is an eighth of a clock. The edges set the step everywhere else.
+.tran 2n {tstop} 0 {tclk / 8}
 
 .control
 set num_threads=1

@@ -5,7 +5,9 @@ ratio setting: column and keep-alive currents in reference units at trim 7 and a
 .csparam vdd = {vdd}
 .csparam setting_cs = {setting}
 .include $ROOT/benches/ratio_fixture.sp
-.options klu
+* Direct Newton never converges from the default start here, so the operating points go
+* straight to gmin stepping.
+.options klu noopiter
 .control
 set num_threads=1
 save i(vcolumn) i(vreference)

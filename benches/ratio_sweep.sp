@@ -3,7 +3,9 @@ ratio sweep: column and keep-alive currents in reference units at every trim set
 .param rng = {fast}
 .csparam vdd = {vdd}
 .include $ROOT/benches/ratio_fixture.sp
-.options klu
+* Direct Newton never converges from the default start here, so the operating points go
+* straight to gmin stepping.
+.options klu noopiter
 .control
 set num_threads=1
 save i(vcolumn) i(vreference) i(vcancel)

@@ -129,11 +129,20 @@ def report(columns, vdd, expected, supply):
     return lines
 
 
+def worst_error(lines):
+    errors = [int(line.split(" = ")[1]) for line in lines if line.startswith("code_err = ")]
+    if not errors:
+        raise ReadoutError("no code error to judge")
+    return max(errors)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="wrdata file, relative to $SIGNOFF_DIR where that is set")
     parser.add_argument("--expect", required=True, help="expected codes, comma separated, in time order")
     parser.add_argument("--supply", help="column of the supply source current, for tconv_us and idd_ua")
+    parser.add_argument("--max-error", type=int,
+                        help="exit 2 after the figures when a code is off by more than this many counts")
     arguments = parser.parse_args(argv)
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments.data)
@@ -149,6 +158,11 @@ def main(argv=None):
         print(f"readout: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
+    if arguments.max_error is not None:
+        worst = worst_error(lines)
+        if worst > arguments.max_error:
+            print(f"readout: a code is {worst} counts off, more than {arguments.max_error}", file=sys.stderr)
+            return 2
     return 0
 
 

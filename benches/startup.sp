@@ -81,7 +81,8 @@ cload5 code5 0 22f
 cloaddone done 0 22f
 
 .options klu method=gear
-.tran 10n 30u uic
+* 15 us holds more than four times the slowest settling over the corners (3.4 us).
+.tran 10n 15u uic
 
 .control
 set num_threads=1

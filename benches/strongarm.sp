@@ -2,6 +2,7 @@ strongarm comparator decision, hold, kickback, offset and lag on the falling ram
 
 * Pin drives
 *   clk: pulse source, 100 ps edges, the range's clock, behind 1 kOhm (the column clock)
+*   range: logic level behind 1 kOhm, {fast}
 *   en:  logic level behind 1 kOhm, rising 0.3 ns after the clock edge before the first counted strobe
 *        (deint_en from a sequencer flop)
 *   vbp: two 2/2 pfet_01v8 diodes carrying the 1.0 uA iref sink (the replica bias input)
@@ -31,8 +32,10 @@ strongarm comparator decision, hold, kickback, offset and lag on the falling ram
 * ramp that reaches vcm + target at the third strobe after enable, falling at ramp_on times the
 * range's de-integration slope (zero for the static offset).
 .param search=0 target=0 ramp_on=0 shift=0
-* decisions = 0 runs the offset and lag searches alone, for the model's block figures.
-.param decisions=1
+* decisions = 0 runs the offset and lag searches alone, for the model's block figures. A mismatch
+* sample of this bench runs the offset search alone, which is all that the offset row reads.
+.param decisions={MC_MM_SWITCH > 0.5 ? 0 : 1}
+.param lag_search={MC_MM_SWITCH > 0.5 ? 0 : 1}
 .param keep={1 - search}
 .param tmeasure={10n + 3 * tclk}
 .param ramp_stop={tmeasure + 5n}
@@ -51,6 +54,8 @@ vclk clksrc 0 pulse(0 {vdd} 10n 100p 100p {tclk / 2 - 100p} {tclk})
 rclk clksrc clk 1k
 ven ensrc 0 pwl(0 0 10.3n 0 10.4n {vdd})
 ren ensrc en 1k
+vrange rangesrc 0 {fast * vdd}
+rrange rangesrc range 1k
 
 * BIAS
 * 100 MOhm and 1 pF of the chip's bias sink, 30 fF of vbp wiring
@@ -84,7 +89,7 @@ cint inp 0 8p
 * DEVICE UNDER TEST AND LOAD
 * vshift is zero but for the last search, where it lowers the comparator's inn by a known 3 mV.
 vshift inn inn_dut {shift}
-xdut inp inn_dut clk en vbp q vdd vss strongarm
+xdut inp inn_dut clk en range vbp q vdd vss strongarm
 vrst rstsrc 0 pwl(0 0 2n 0 2.1n {vdd})
 rrst rstsrc rst_n 1k
 xload clk q rst_n vss vss vddl vddl qff sky130_fd_sc_hd__dfrtn_1
@@ -95,6 +100,7 @@ xload clk q rst_n vss vss vddl vddl qff sky130_fd_sc_hd__dfrtn_1
 .csparam tclk_cs={tclk}
 .csparam supply_cs={vdd}
 .csparam decisions_cs={decisions}
+.csparam lag_search_cs={lag_search}
 
 .control
 set num_threads=1
@@ -119,12 +125,13 @@ let vin_low = 0
 let vin_high = 0
 let step = 0
 let decisions = decisions_cs
-let last_pass = 1 + decisions_cs
+let last_pass = lag_search_cs*(1 + decisions_cs)
 
 * DECISION CASES
 if decisions eq 1
 let tstop = 10e-9 + 11*period + 2e-9
-tran 10p $&tstop
+* Steps of at most 50 ps keep the delays within 1 % of those at 10 ps.
+tran 10p $&tstop 0 50p
 
 let vsup = supply_cs
 let offset = vector(11)
@@ -272,7 +279,8 @@ while const.pass le const.last_pass
     let const.middle = (const.low + const.high)/2
     alterparam target = $&const.middle
     reset
-    tran 50p $&const.tsearch
+    * Steps of at most 0.5 ns move a threshold by no more than one bisection step against 50 ps.
+    tran 50p $&const.tsearch 0 0.5n
     let vp = -1
     let vn = -1
     let qread = -1
@@ -311,9 +319,11 @@ if const.decisions eq 1
 end
 if const.search_ok
   let offset_mv = const.results[0]
-  let lag_mv = const.results[0] - const.results[1]
   echo "offset_mv = $&offset_mv"
-  echo "lag_mv = $&lag_mv"
+  if lag_search_cs eq 1
+    let lag_mv = const.results[0] - const.results[1]
+    echo "lag_mv = $&lag_mv"
+  end
 else
   echo "error: a threshold search lost its bracket, a measure failed or the 3 mV check missed"
 end

@@ -20,7 +20,7 @@ xmirror col_cd col_out vcp trim0 trim1 trim2 trim3 vdd vss cascode_mirror
 xint col_out ref_cd can_cd vint vth rst_int int_en can_en deint_en vdd vss integrator
 
 * COMPARATOR AND SEQUENCER
-xcmp vint vth clk deint_en vbp cmp vdd vss strongarm
+xcmp vint vth clk deint_en range vbp cmp vdd vss strongarm
 xseq clk rst_n start cmp rst_int int_en can_en deint_en code0 code1 code2 code3 code4 code5 done vdd vss sequencer
 
 * WIRING ESTIMATES

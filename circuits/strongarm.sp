@@ -1,11 +1,25 @@
-.subckt strongarm inp inn clk en vbp q vdd vss
+.subckt strongarm inp inn clk en range vbp q vdd vss
+
+* RANGE DECODE
+xm40 rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, static
+xm41 rangeb range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, static
 
 * BIAS
 * The preamplifier stays on while en is low. Switching its tail moves the pair's sources by
 * 0.45 V, and the gate charge that follows pulls vint down by about 8 mV (0.4 count) at
 * every turn-on, so only the latch is gated by en.
 xm30 nb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ vbp unit, 0.5 uA
-xm31 nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm31 nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ tail unit as diode
+* In the low-power range five more diode units share the 0.5 uA, so the tail draws a sixth
+* of its fast-range current. The loads grow five times, so the lag on the four times slower
+* ramp is about 0.03 count longer than in the fast range, as much as the reference's late
+* start adds there.
+xm31a nb_low nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm31b nb_low nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm31c nb_low nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm31d nb_low nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm31e nb_low nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm39 nb rangeb nb_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.4 uA at most, millivolts of drop
 * Tail of twelve diode units (6 uA). One 12 um device carries about 40 % more, through
 * the narrow-width threshold shift of the 1 um diode.
 xm32a ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -35,8 +49,19 @@ xm33 cn inp ptail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32
 xm34 cp inn ptail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 64 um2, 3-sigma offset 2.9 mV
 xm37 on vdd cn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ cascode
 xm38 op vdd cp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ cascode
-xr35 vdd on vss sky130_fd_pr__res_high_po w=0.35 l=150                                          $ 150 kOhm, 0.45 V drop at 3 uA
-xr36 vdd op vss sky130_fd_pr__res_high_po w=0.35 l=150                                          $ 150 kOhm, 0.45 V drop at 3 uA
+* Each load is five equal poly units. The four at vdd are shorted in the fast range.
+xr35 on_mid on vss sky130_fd_pr__res_high_po w=0.35 l=90                                   $ 90 kOhm unit, 0.27 V drop at 3 uA
+xr36 op_mid op vss sky130_fd_pr__res_high_po w=0.35 l=90                                   $ 90 kOhm unit, 0.27 V drop at 3 uA
+xr35b vdd on_1 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xr35c on_1 on_2 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xr35d on_2 on_3 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xr35e on_3 on_mid vss sky130_fd_pr__res_high_po w=0.35 l=90
+xr36b vdd op_1 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xr36c op_1 op_2 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xr36d op_2 op_3 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xr36e op_3 op_mid vss sky130_fd_pr__res_high_po w=0.35 l=90
+xm42 on_mid rangeb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 3 kOhm against 90 kOhm
+xm43 op_mid rangeb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 3 kOhm against 90 kOhm
 
 * STRONGARM LATCH
 xm1 xa op tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ 2 um2, its offset divided by the preamplifier gain
@@ -84,6 +109,10 @@ xm22 qd qs vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88
 
 * WIRING ESTIMATES
 cw_op op vss 2f
+cw_op_mid op_mid vss 2f
+cw_on_mid on_mid vss 2f
+cw_nb_low nb_low vss 1f
+cw_rangeb rangeb vss 2f
 cw_on on vss 2f
 cw_ptail ptail vss 2f
 cw_nb nb vss 2f

@@ -60,8 +60,8 @@ def parameters(corner, fast, tag, with_noise=True):
     """Every block figure of the model at one corner and range."""
     ratios = sweep(corner, fast, f"ratio_{tag}")
     kappa, edges, count_v = integrator(corner, fast, f"integrator_{tag}")
-    comparator = corner.run("strongarm.sp", f"strongarm_{tag}", fast=fast, params={"decisions": 0},
-                            needed=["offset_mv", "lag_mv"])
+    comparator = corner.run("strongarm.sp", f"strongarm_{tag}", fast=fast,
+                            params={"decisions": 0, "lag_search": 1}, needed=["offset_mv", "lag_mv"])
     leakage = corner.run("leakage.sp", f"leakage_{tag}", fast=fast, needed=["leak_pa_0v70", "leak_pa_1v00"])
     noise_count = noise(corner, fast, f"noise_{tag}", count_v) if with_noise else 0.0
     return Parameters(

@@ -65,15 +65,15 @@ module sequencer (
         int_en   <= 1'b1;
       end
 
-      // The cancel stack runs from the third to the fourteenth integration clock, 12 clocks
-      // against the keep-alive's 16. The half count of offset that is left places the trim,
-      // which stops at the first setting where 32g + b reaches 32, half a step above the
-      // integrator's 1.6 % gain deficit.
+      // The cancel stack runs from the third to the fifteenth integration clock, 13 clocks
+      // against the keep-alive's 16. The three eighths of a count that are left, with the
+      // comparator's lag, place the trim, which stops at the first setting where 32g + b
+      // reaches 32, about half a step above the integrator's 1.6 % gain deficit.
       if (int_en && timer == 4'd1) begin
         can_en   <= 1'b1;
       end
 
-      if (int_en && timer == 4'd13) can_en <= 1'b0;
+      if (int_en && timer == 4'd14) can_en <= 1'b0;
 
       if (int_en && timer_end) begin
         int_en   <= 1'b0;

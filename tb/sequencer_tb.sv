@@ -62,7 +62,7 @@ module sequencer_tb;
       edge_count = edge_count + 1;
       if (edge_count < 6)                 expect_outputs(1, 0, 0, 0, 0);
       else if (edge_count < 8)            expect_outputs(0, 1, 0, 0, 0);
-      else if (edge_count < 20)           expect_outputs(0, 1, 1, 0, 0);
+      else if (edge_count < 21)           expect_outputs(0, 1, 1, 0, 0);
       else if (edge_count < 22)           expect_outputs(0, 1, 0, 0, 0);
       else if (edge_count < finish_edge)  expect_outputs(0, 0, 0, 1, 0);
       else if (edge_count == finish_edge) begin
@@ -81,7 +81,7 @@ module sequencer_tb;
   // CONVERSION
   task automatic convert(input integer k, input real g, input bit extra_starts);
     real charge;
-    charge = 2.0 * k * g + 0.5;
+    charge = 2.0 * k * g + 0.375;
     column_step = (2.0 * k * g + 2.0) / 16.0;
     expected_code = $floor(charge);
     if (expected_code > 35) expected_code = 35;

@@ -128,3 +128,34 @@ def test_command_line_fails_on_garbled_input(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", CASES)
     assert readout.main(["garbled_wrdata.dat", "--expect", "2"]) == 1
     assert "readout:" in capsys.readouterr().err
+
+
+def write_run(path, run):
+    names = ["time", "v(clk)", "v(start)", "v(done)"] + [f"v(code{bit})" for bit in range(6)] + ["i(vsup)"]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for index in range(len(run["time"])):
+            handle.write(" ".join(f"{run[name][index]:.6e}" for name in names) + "\n")
+
+
+def test_command_line_passes_a_code_one_count_off(monkeypatch, tmp_path, capsys):
+    write_run(tmp_path / "run.dat", column_run([(4, 30, 15), (50, 24, 2)], clocks=90))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert readout.main(["run.dat", "--expect", "16,2", "--max-error", "1"]) == 0
+    assert "code_16 = 15" in capsys.readouterr().out
+
+
+def test_command_line_fails_a_code_two_counts_off_in_either_order(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_run(tmp_path / "low.dat", column_run([(4, 30, 14), (50, 24, 2)], clocks=90))
+    assert readout.main(["low.dat", "--expect", "16,2", "--max-error", "1"]) == 2
+    write_run(tmp_path / "high.dat", column_run([(4, 24, 2), (40, 30, 18)], clocks=90))
+    assert readout.main(["high.dat", "--expect", "2,16", "--max-error", "1"]) == 2
+    assert "2 counts off" in capsys.readouterr().err
+
+
+def test_worst_error_needs_a_code_error():
+    with pytest.raises(readout.ReadoutError):
+        readout.worst_error(["tconv_us = 1.1"])
