@@ -6,7 +6,7 @@ FAST ?= 1
 
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer layout flow unit signoff test conv offset model records blocks crossings datasheet clean
+.PHONY: all sequencer layout flow unit signoff test conv energy offset model records blocks crossings datasheet clean
 
 all: sequencer layout
 
@@ -48,6 +48,10 @@ test: all unit signoff
 # ONE TYPICAL CONVERSION
 conv: all
 	$(SIGNOFF) sim signoff/cim_column.toml conversion --corner $(CORNER) --at fast=$(FAST)
+
+# ENERGY OF A FULL-SCALE CONVERSION BY BLOCK, BOTH RANGES
+energy: all
+	$(SIGNOFF) sim signoff/cim_column.toml energy --corner $(CORNER) --at fast=0,1
 
 # OFFSET AND GAIN OF ONE CORNER
 offset: all

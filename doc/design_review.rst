@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was designed, by hand calculation on co
 corner. The table keeps each finding that held, its fix and the run that covers it. The later cases (S1 to
 S3) come from a second reading of the plan and were checked against the first transistor-level circuits.
 C1 to C6 come from a reading of the first transistor-level column, its benches and records, checked by hand
-and with single-block runs.
+and with single-block runs. D3 and D4 come from a reading of the signed-off column against the plan for
+standby, with its offset table, its energy split by block and the CPU time of its CI run. The other D cases
+belong to standby and the drawn blocks and enter this table with the work that covers them.
 
 .. list-table::
    :header-rows: 1
@@ -154,3 +156,24 @@ and with single-block runs.
        the 20 samples.
      - mismatch_at in model/column.py, and the drift of the 20 trimmed samples in `make records`
        (doc/design_notes.md, Model and trim)
+   * - D3
+     - The fast range converted with an offset about 0.2 count above the low-power range (0.78 to 0.89
+       against 0.57 to 0.62), from the comparator's steady lag on the four times steeper fast ramp. The
+       trim, found in the fast range, then left the low-power full scale short: 16 products read 31 at
+       sf_n40C_1v62, and the model's INL reached 0.76 count at the cold low-power corners.
+     - serious
+     - The comparator's preamplifier draws a sixth of its tail current in the low-power range and its
+       loads grow five times, so its lag stays about the same in counts in both ranges. The cancel stack
+       runs 13 clocks, so b lies near 0.6 count in both ranges.
+     - offset table in both ranges at every corner and the codes of the conv bench (doc/design_notes.md,
+       Offset in both ranges), comparator_lag row, model_inl row, RUNREF
+   * - D4
+     - CI needed about 308 CPU-minutes, 154 minutes on a 2-core machine against the 120 allowed, before the
+       standby and mode benches were added.
+     - serious
+     - Whole-column decks with a largest step of an eighth of a clock and slots as long as their
+       conversions, comparator searches with a 0.5 ns step and a static search alone for the mismatch
+       samples, block decks without a second operating point, parse or analysis. .ci/run prints the CPU time
+       of the whole run, and the README keeps a budget a bench.
+     - CPU table and the values before and after in doc/design_notes.md (Simulation time), CPU time
+       printed by .ci/run, RUNREF

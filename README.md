@@ -69,7 +69,9 @@ still open.
 
 Each command below does the whole set-up on a fresh machine of this kind and then its job. The first runs a
 typical conversion sequence (all-ones weights, sums 1, 16, 0, 15 and 8 in the fast range) and prints its codes,
-conversion time and supply current. The second runs the unit tests and the whole sign-off, as CI does.
+conversion time and supply current. It runs the conv deck as the bench `conversion`, which no row reads, so
+it prints the figures of the range it ran and judges no row of the other one. Its readout ends non-zero when a
+code is more than one count off. The second runs the unit tests and the whole sign-off, as CI does.
 
 ```
 bash scripts/setup.sh && make conv
@@ -116,7 +118,7 @@ run's corner, range and mismatch sample, through the header and netlists that si
 | ratio α(trim)·r | (I16 − I0)/16 in reference units (Iref/8) at 1.00 V, every trim | benches/ratio_sweep.sp |
 | gain g | κ · α(trim)·r · mean of the ratio over the ramp from 0.70 V to the top | ratio_sweep.sp, model_integrator.sp |
 | κ | (B(16) − B(1)) over the DC column charge of the same two sums | benches/model_integrator.sp |
-| keep-alive against cancel | κ · 16 · keep/8 − 12 · cancel/8 | ratio_sweep.sp |
+| keep-alive against cancel | κ · 16 · keep/8 − 13 · cancel/8 | ratio_sweep.sp |
 | phase edges | B(k) − κ · column charge + cancel charge | model_integrator.sp |
 | comparator | (lag − offset)/count | benches/strongarm.sp, its two threshold searches alone |
 | leakage | current into vint over 16 + 2k clocks, in counts | benches/leakage.sp |
@@ -153,7 +155,7 @@ mean arrival, so the flow reads the SDC again after CTS and repairs timing after
 
 | Ports | Driven by or driving | Delay max / min (ns) |
 |---|---|---|
-| rst_n, start | bench pins, launched on the rising edge | 4.0 / 0.5 |
+| rst_n, start, range | bench pins, launched on the rising edge | 4.0 / 0.5 |
 | cmp | comparator latch, at most 1.3 ns after the rising edge, sampled on the falling edge | 2.0 / 0.5 |
 | rst_int, int_en, can_en, deint_en, code[5:0], done | integrator switches and code pins, 10 fF | 4.0 / 0.0 |
 

@@ -261,11 +261,13 @@ de-integration. The preamplifier stays on (see the failures below).
 | inn | input | threshold vth |
 | clk | input | strobe, the latch evaluates while clk is high |
 | en | input | latch enable, deint_en |
+| range | input | 1 for the fast range, 0 for the low-power range, which lowers the tail current and lengthens the loads |
 | vbp | bias | gate of the 0.5 uA pfet_01v8 unit, from replica_bias |
 | q | output | high when inp was above inn at the last strobe, held through the reset phase |
 | vdd, vss | supply | |
 
-The instance in cim_column is `xcmp vint vth clk deint_en vbp cmp vdd vss strongarm`.
+The instance in cim_column is `xcmp vint vth clk deint_en range vbp cmp vdd vss strongarm`. The range pin came later
+(Offset in both ranges, below).
 
 ### Figures over the corners
 
