@@ -6,7 +6,9 @@ model integrator: the column's charge on vint against its DC currents, with the 
 .param e0 = {tclk}
 .param e6 = {e0 + 6*tclk}
 .param e8 = {e6 + 2*tclk}
-.param e21 = {e6 + 15*tclk}
+* The cancel window ends on a falling edge, as the sequencer ends it.
+.param ncancel = 12.5
+.param e21 = {e8 + ncancel*tclk}
 .param e22 = {e0 + 22*tclk}
 .param eend = {e22 + (2*nact + 2)*tclk}
 .param erst = {eend + tclk}
@@ -83,6 +85,7 @@ vperst perst 0 {erst}
 xdut col ref can vint vth rst_int int_en can_en deint_en vdd 0 integrator
 
 .csparam tclk_cs = {tclk}
+.csparam ncancel_cs = {ncancel}
 
 .control
 set num_threads=1
@@ -125,7 +128,7 @@ foreach k 16 1
   let deint_line = ve + count
   let b = (deint_line - vthe)/count
   let q_col = 16*qcol/qref
-  let q_can = 13*qcan/qref
+  let q_can = ncancel_cs*qcan/qref
   echo "b_k$k = $&b"
   echo "qcol_k$k = $&q_col"
   echo "qcan_k$k = $&q_can"

@@ -15,6 +15,7 @@ offset: whole column, all-ones weights set by .ic, conversions of 0, 1 and 16 pr
 .csparam e1 = {e1}
 .csparam e2 = {e2}
 .csparam tstop = {tstop}
+.csparam cancel_end = 20.5
 .csparam vdd = {vdd}
 
 * SUPPLY
@@ -115,7 +116,7 @@ run
 write offset.raw v(clk) v(vth) v(xdut.vint) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 * Times are clock edges after the sampling edge ts of each start: integration from ts + 6T,
-* cancel from ts + 8T to ts + 21T, de-integration from ts + 22T, strobe j at ts + (23 + j)T.
+* cancel from ts + 8T to ts + 20.5T, de-integration from ts + 22T, strobe j at ts + (23 + j)T.
 let starts = vector(3)
 let starts[0] = e0
 let starts[1] = e1
@@ -186,8 +187,8 @@ while index lt 3
   let start_line = v79 - 1.9*t*slope2
   let first_line = v79 + 0.1*t*slope2
   let cancel_on_line = v9 - t*slope1
-  let cancel_line1 = v9 + 12*t*slope1
-  let cancel_line2 = v215 - 0.5*t*slope2
+  let cancel_line1 = v9 + (cancel_end - 9)*t*slope1
+  let cancel_line2 = v215 - (21.5 - cancel_end)*t*slope2
   let end_line = v215 + 0.5*t*slope2
   let deint_line = v225 - 0.5*t*slope3
 

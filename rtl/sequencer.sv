@@ -21,6 +21,8 @@ module sequencer (
   logic [3:0] timer;
   logic       strobed;    // strobe j = 0 has passed
   logic       cmp_sampled;
+  logic       can_run;    // cancel window in whole clocks
+  logic       can_cut;    // last half clock of the window
 
   logic idle;
   logic timer_end;
@@ -38,13 +40,23 @@ module sequencer (
     else        cmp_sampled <= cmp;
   end
 
+  // CANCEL WINDOW
+  // The window ends on the falling edge in its last clock. can_cut rises while can_run is high
+  // and falls after it, so their AND cannot glitch.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) can_cut <= 1'b0;
+    else        can_cut <= int_en && timer == 4'd14;
+  end
+
+  assign can_en = can_run && !can_cut;
+
   // PHASES
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       rst_int  <= 1'b1;
       settling <= 1'b0;
       int_en   <= 1'b0;
-      can_en   <= 1'b0;
+      can_run  <= 1'b0;
       deint_en <= 1'b0;
       done     <= 1'b0;
       strobed  <= 1'b0;
@@ -65,15 +77,15 @@ module sequencer (
         int_en   <= 1'b1;
       end
 
-      // The cancel stack runs from the third to the fifteenth integration clock, 13 clocks
-      // against the keep-alive's 16. The three eighths of a count that are left, with the
-      // comparator's lag, place the trim, which stops at the first setting where 32g + b
-      // reaches 32, about half a step above the integrator's 1.6 % gain deficit.
+      // The cancel stack runs from the third integration clock to the middle of the fifteenth,
+      // 12.5 clocks against the keep-alive's 16. The seven sixteenths of a count that are left,
+      // with the comparator's lag, place the trim, which stops at the first setting where
+      // 32g + b reaches 32, about half a step above the integrator's 1.6 % gain deficit.
       if (int_en && timer == 4'd1) begin
-        can_en   <= 1'b1;
+        can_run  <= 1'b1;
       end
 
-      if (int_en && timer == 4'd14) can_en <= 1'b0;
+      if (int_en && timer == 4'd14) can_run <= 1'b0;
 
       if (int_en && timer_end) begin
         int_en   <= 1'b0;

@@ -23,7 +23,8 @@ module sequencer_tb;
   // INTEGRATOR AND COMPARATOR MODEL
   // vint is in counts above vth. The column with its keep-alive adds (2kg + 2)/16 a clock,
   // the cancel stack removes 1/8 and the reference removes 1, each over the clock in which
-  // its enable was high. The comparator decides on the value at the rising edge and holds it.
+  // its enable was high. The cancel is taken a half clock at a time, because it can end on a
+  // falling edge. The comparator decides on the value at the rising edge and holds it.
   real vint = 0.0;
   real column_step = 0.0;
 
@@ -31,10 +32,14 @@ module sequencer_tb;
     if (rst_int) vint = 0.0;
     else begin
       if (int_en)   vint = vint + column_step;
-      if (can_en)   vint = vint - 0.125;
+      if (can_en)   vint = vint - 0.0625;
       if (deint_en) vint = vint - 1.0;
     end
     cmp <= #1 (vint > 0.0);
+  end
+
+  always @(negedge clk) begin
+    if (!rst_int && can_en) vint = vint - 0.0625;
   end
 
   // CHECKS
@@ -55,7 +60,19 @@ module sequencer_tb;
     end
   endtask
 
-  // Outputs are checked a quarter clock after each rising edge.
+  // Outputs are checked a quarter clock after each rising edge, and the cancel's end three
+  // quarters after edge 20.
+  always @(posedge clk) begin
+    if (running && edge_count == 19) begin
+      #(PERIOD * 0.75);
+      if (can_en !== 1'b0) begin
+        failures = failures + 1;
+        $display("edge E20 + 3/4: can_en = %b, expected 0", can_en);
+      end
+      #(PERIOD * 0.25);
+    end
+  end
+
   always @(posedge clk) begin
     #(PERIOD / 4);
     if (running) begin
@@ -81,7 +98,7 @@ module sequencer_tb;
   // CONVERSION
   task automatic convert(input integer k, input real g, input bit extra_starts);
     real charge;
-    charge = 2.0 * k * g + 0.375;
+    charge = 2.0 * k * g + 2.0 - 12.5 / 8.0;
     column_step = (2.0 * k * g + 2.0) / 16.0;
     expected_code = $floor(charge);
     if (expected_code > 35) expected_code = 35;

@@ -16,9 +16,9 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 def ideal(g=1.0, b=0.5, **changes):
     """A column whose conversion gain is g and offset b, with every other part neutral."""
     # 16 cells of g at trim 7 plus one keep-alive unit; the cancel takes that unit's charge back
-    # exactly (13 clocks of 16/13), so b is the phase edges alone.
+    # exactly (12.5 clocks of 16/12.5), so b is the phase edges alone.
     full = [16 * g + 1.0] * column.TRIM_SETTINGS
-    values = dict(corner="tt_27C_1v80", fast=True, temp_c=27.0, full=full, keep=1.0, cancel=16 / 13,
+    values = dict(corner="tt_27C_1v80", fast=True, temp_c=27.0, full=full, keep=1.0, cancel=16 / 12.5,
                   swing_low_pct=0.0, swing_top_pct=0.0, kappa=1.0, edges=b, count_v=0.02,
                   offset_mv=0.0, lag_mv=0.0, leak_pa=0.0, unit_ua=1.0, noise_count=0.0)
     values.update(changes)
@@ -70,7 +70,7 @@ def test_comparator_lag_adds_and_offset_takes_away():
 
 def test_keep_alive_against_cancel():
     p = ideal(cancel=1.0, b=0.0)
-    assert column.keep_offset(p, 7) == pytest.approx(2.0 - 13 / 8)
+    assert column.keep_offset(p, 7) == pytest.approx(2.0 - 12.5 / 8)
 
 
 def test_leakage_into_vint_raises_the_offset():
@@ -111,7 +111,7 @@ def test_trim_keeps_the_lowest_setting_that_reads_full_scale():
 
 def test_trim_on_the_model():
     full = [17 * (0.95 + 0.01 * setting) for setting in range(16)]
-    p = ideal(full=full, keep=full[7] / 17, cancel=16 * 1.02 / 13, b=0.5)
+    p = ideal(full=full, keep=full[7] / 17, cancel=16 * 1.02 / 12.5, b=0.5)
     # 32 g + 0.5 + 2 (g - 1.02) reads 31.78 at setting 3 (g = 0.98) and 32.12 at setting 4
     assert column.level(p, 16, 3) == pytest.approx(31.78)
     assert column.level(p, 16, 4) == pytest.approx(32.12)
