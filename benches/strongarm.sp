@@ -279,8 +279,9 @@ while const.pass le const.last_pass
     let const.middle = (const.low + const.high)/2
     alterparam target = $&const.middle
     reset
-    * Steps of at most 0.5 ns move a threshold by no more than one bisection step against 50 ps.
-    tran 50p $&const.tsearch 0 0.5n
+    * Steps of at most 0.2 ns read every threshold as steps of 50 ps do. At 0.5 ns the 3 mV check
+    * read 2.70 mV at fs_125C_1v62 in the fast range.
+    tran 50p $&const.tsearch 0 0.2n
     let vp = -1
     let vn = -1
     let qread = -1

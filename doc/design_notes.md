@@ -653,3 +653,51 @@ corner and range, 20-sample gain, comparator and trim benches, drift bench), see
   comparator's two threshold searches without its decision cases and 3 mV check, and the trim bench reads
   the low-power ratio at its one setting (benches/ratio_setting.sp) in place of a 22-point sweep. Every
   model and trim figure read the same, and CI took 40.2 minutes at 39660dc, the trim bench 40 CPU-minutes.
+
+## Offset in both ranges
+
+The trim is found in the fast range and serves both, so the conversion's offset b must be the same in both
+ranges. Before this change b was 0.78 to 0.89 count in the fast range and 0.57 to 0.62 in the low-power
+range (With the present comparator, above), and 16 products read 31 at sf_n40C_1v62 in the low-power range.
+Most of the difference was the comparator's lag on the falling ramp. Its preamplifier's time constant was
+about 4 ns in both ranges, a fifth of a fast clock but a twentieth of a low-power one. The reference also
+starts its ramp about 2 ns after the clock edge, which adds about 0.06 count more in the fast range.
+
+### Comparator that follows the range
+
+The comparator has a range pin. In the low-power range five more 1/4 diode units share the bias unit's
+0.5 uA with the first, so the twelve tail units carry a sixth of their fast-range current (1 uA against
+6 uA). Each preamplifier load is five 90 kOhm res_high_po units in series, and a PMOS switch shorts the four
+at vdd in the fast range. The drop is 0.27 V in the fast range and 0.23 V in the low-power range, so the gain
+stays near 8 in both. The time constant of op and on grows about five times in the low-power range, and with
+it the lag in counts, by a little more than the reference's late start adds in the fast range.
+
+`signoff sim signoff/cim_column.toml strongarm --corner tt_27C_1v80 --at fast=0,1 --samples 0` on variants
+of the loads (schematic, lag in mV, searches with a 50 ps step):
+
+| Load unit | Units in the low-power range | Lag fast | Lag low power |
+|---|---|---|---|
+| 150 kOhm, one load in both ranges (before) | 1 | 3.83 | 0.99 |
+| 115 kOhm | 6 | 3.37 | 5.57 |
+| 100 kOhm | 6 | 3.25 | 4.86 |
+| 100 kOhm | 5 | 3.25 | 4.16 |
+| 90 kOhm | 6 | 3.13 | 4.39 |
+| 90 kOhm (chosen) | 5 | 3.13 | 3.81 |
+| 80 kOhm | 5 | 3.01 | 3.57 |
+
+The fast lag falls only 0.12 mV for each 10 kOhm, so about 2 mV of it comes from the latch and not from the
+loads. Six units in the low-power range would give the longest lag in counts there, but the lag runs about
+12 % above typical at fs_125C_1v62 and would come within a few tenths of a millivolt of the 5 mV of our own
+comparator_lag row. Five units keep it below 4.5 mV there.
+
+### Cancel window
+
+With the new comparator and the cancel stack's 12 clocks, b would have risen to about 0.75 in both ranges
+and 0.85 at ss_n40C_1v62. A 13-clock cancel (an eighth of a count less) was tried first. It put b at 0.56 to
+0.70 in both ranges, but full scale read 31 at sf_n40C_1v62 in the low-power range, where the conversion gain
+at trim 7 is lowest (g = 0.9809, so 32g + b needs b above 0.61), and the fast range at ff_125C_1v98 read 32
+only because its 32nd strobe came 3.04 mV below vth with a lag of about 3.0 mV. The window now ends on the
+falling edge in the middle of the fifteenth integration clock, 12.5 clocks, through a falling-edge flop in
+the sequencer whose output cuts can_en. A range-dependent window (13 clocks fast, 12.5 low power) was
+built and run as well. It fixed the low-power full scale but left the ff_125C_1v98 fast margin at zero.
+
