@@ -59,8 +59,6 @@ cw_col_out col_out 0 20f
 
 .include $ROOT/benches/latch_ones.sp
 
-.csparam vdd_cs = {vdd}
-
 .control
 set num_threads=1
 save v(vdd_core) v(xcore.bl)
@@ -69,10 +67,8 @@ let vbl = vector(17)
 let bad = 0
 let k = 1
 while k <= 16
-  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let level = vdd_cs*($row lt k)
-    alter vact$row dc = $&level
-  end
+  alterparam nact = $&k
+  reset
   tran 5n 1u
   let last = length(time) - 1
   let vdd_now = v(vdd_core)[last]

@@ -59,8 +59,6 @@ cw_vbp vbp 0 30f
 cw_vcp vcp 0 20f
 cw_col_out col_out 0 20f
 
-.csparam vdd_cs = {vdd}
-
 .control
 set num_threads=1
 save v(vdd_core) v(col_amp) v(col_cg) v(xcore.xcell0_q) v(xcore.xcell1_q) v(xcore.xcell2_q) v(xcore.xcell3_q) v(xcore.xcell4_q) v(xcore.xcell5_q) v(xcore.xcell6_q) v(xcore.xcell7_q) v(xcore.xcell8_q) v(xcore.xcell9_q) v(xcore.xcell10_q) v(xcore.xcell11_q) v(xcore.xcell12_q) v(xcore.xcell13_q) v(xcore.xcell14_q) v(xcore.xcell15_q)
@@ -71,10 +69,8 @@ let ugf = vector(17)
 let bad = 0
 let k = 0
 while k <= 16
-  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let level = vdd_cs*($row lt k)
-    alter vact$row dc = $&level
-  end
+  alterparam nact = $&k
+  reset
   op
   let ones = (v(xcore.xcell0_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell1_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell2_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell3_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell4_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell5_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell6_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell7_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell8_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell9_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell10_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell11_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell12_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell13_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell14_q) gt 0.5*v(vdd_core)) + (v(xcore.xcell15_q) gt 0.5*v(vdd_core))
   if ones lt 16

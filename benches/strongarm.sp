@@ -279,9 +279,9 @@ while const.pass le const.last_pass
     let const.middle = (const.low + const.high)/2
     alterparam target = $&const.middle
     reset
-    * Steps of at most 0.2 ns read every threshold as steps of 50 ps do. At 0.5 ns the 3 mV check
-    * read 2.70 mV at fs_125C_1v62 in the fast range.
-    tran 50p $&const.tsearch 0 0.2n
+    * Steps of at most 0.1 ns read every threshold as steps of 50 ps do. At 0.2 ns the 3 mV check
+    * read 2.70 mV at ff_125C_1v98 in the low-power range.
+    tran 50p $&const.tsearch 0 0.1n
     let vp = -1
     let vn = -1
     let qread = -1

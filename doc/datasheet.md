@@ -147,6 +147,27 @@ low-power range, and the highest is at ff_125C_1v98 (81.1 and 31.1 uA). The righ
 averaged over each clock of that conversion at tt_27C_1v80. The peaks at clocks 6 and 22 fall on the phase
 edges. From the run at 39660dc, conv bench, column_core extracted.
 
+## Energy
+
+A full-scale conversion (16 active products) takes 146.8 pJ in the fast range and 164.7 pJ in the low-power
+range at tt_27C_1v80, from the clock edge that samples its start to done. By block supply, in pJ (energy
+bench, `make energy` at 2c76809, column_core extracted, every other block from its schematic):
+
+| Block | Fast | Low power |
+|---|---|---|
+| cascode_mirror | 69.1 | 69.2 |
+| sequencer | 26.8 | 26.7 |
+| replica_bias | 21.3 | 30.6 |
+| strongarm | 18.5 | 17.8 |
+| integrator | 8.5 | 8.5 |
+| column_core | 3.0 | 12.1 |
+| write_driver | 0.0 | 0.0 |
+| whole column | 146.8 | 164.7 |
+
+The mirror carries the column current for the whole conversion in both ranges, the sequencer spends about
+0.47 pJ a clock, and the comparator's preamplifier draws a sixth of its fast-range current in the low-power
+range. The clamp amplifiers in column_core draw the same 1.5 uA in both ranges.
+
 ## Sequencer
 
 The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`) with a 20 ns clock. The routed

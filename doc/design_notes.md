@@ -701,3 +701,68 @@ falling edge in the middle of the fifteenth integration clock, 12.5 clocks, thro
 the sequencer whose output cuts can_en. A range-dependent window (13 clocks fast, 12.5 low power) was
 built and run as well. It fixed the low-power full scale but left the ff_125C_1v98 fast margin at zero.
 
+### Energy of a conversion
+
+benches/energy.sp (`make energy`) runs the conv sequence with the column's blocks instanced one by one at the
+top of the deck, each on its own 0 V probe from vdd, and integrates each probe's current over the full-scale
+conversion, from the clock edge that samples its start to done. `signoff sim signoff/cim_column.toml energy
+--corner tt_27C_1v80 --at fast=0,1` at 2c76809 (drawn core extracted, every other block from its schematic),
+in pJ:
+
+| Block | Fast before | Fast now | Low power before | Low power now |
+|---|---|---|---|---|
+| cascode_mirror | 69 | 69.1 | 69 | 69.2 |
+| sequencer | 26 | 26.8 | 26 | 26.7 |
+| replica_bias | 21 | 21.3 | 31 | 30.6 |
+| strongarm | 18 | 18.5 | 57 | 17.8 |
+| integrator | 8.5 | 8.5 | 8.5 | 8.5 |
+| column_core | 3 | 3.0 | 12 | 12.1 |
+| write_driver | 0 | 0.0 | 0 | 0.0 |
+| whole column (vsup) | 146 | 146.8 | 203 | 164.7 |
+
+The before columns are the split of the column before this work, read the same way. The comparator that follows
+the range takes 39 pJ off the low-power conversion. The falling-edge flop of the cancel window adds 0.7 pJ to
+the sequencer.
+
+The low-power conversion stays 15 pJ above the 150 pJ we aimed for. What is left:
+
+- The mirror's 69 pJ is the signal itself, 17 units into the mirror and out of it for the whole conversion, and
+  it flows into the dump outside integration so that no loop restarts at a phase edge.
+- The sequencer's 27 pJ is 0.47 pJ a clock, nearly all of it the internal clock inverters of its 19 flip-flops.
+  It is the same in both ranges because a conversion has the same number of clocks. Gating the clock of the
+  idle counter bits would save about 5 pJ less the gate's own, and the clock gate belongs to the standby work.
+- The replica bias draws the 1 uA of iref, the 2 uA of the eight bias stacks, and 0.75 uA for the two cascode
+  biases, 31 pJ in all.
+- The three clamp amplifiers in column_core draw 1.5 uA in both ranges (12 pJ). Their bias is held equal in
+  both ranges so that the range does not move the bitline (design review, R1).
+- The comparator keeps 0.5 uA in its bias unit and 1 uA in its tail, about 12 pJ, and its latch about 6 pJ.
+  A lower tail would need longer loads, and the low-power lag would then pass the 5 mV of our own row.
+
+### Simulation time
+
+CI must pass on a 2-core machine within its 120 minutes, so all of it is held within 200 CPU-minutes. The
+levers, each checked against the figures it could move:
+
+- **Largest step.** `.tran 2n` gave every whole-column deck a largest step of 2 ns, a fortieth of a
+  low-power clock. The conv, pattern and model decks now give an eighth of a clock as the largest step. In
+  the low-power range this took the conv deck from 22,525 time points to 12,268 at tt_27C_1v80, but each
+  point then needs more Newton iterations, so the run fell only from 409 s to 338 s. In the fast range the
+  edges set the step, and the largest step changes little.
+- **Slots.** Each conversion's slot was 60 clocks. It is now the conversion's own length plus two clocks
+  (c + 28 for code c), 242 clocks in place of 306 for the conv deck in the fast range. The clocks taken out
+  were idle ones, the cheapest of the run.
+- **Comparator searches.** The strongarm bench's threshold searches ran with a 50 ps step. With 0.2 ns they
+  read every threshold as before (lag and check at four corner-ranges equal to four digits). With 0.5 ns
+  the 3 mV check read 2.70 mV at fs_125C_1v62 in the fast range, and the bench rejected its own search, so
+  0.5 ns was dropped. The decision cases run with a 50 ps step in place of 10 ps, which keeps the delays
+  within 1 %.
+- **Mismatch samples of the comparator.** A mismatch sample of the strongarm bench now runs the static search
+  alone, because the offset row is all that reads its samples. A sample takes 3 s in place of about 40 s,
+  and so does each sample of the planted comparator fault.
+- **Model integrator deck.** It ran an operating point before each transient, which ran its own. The first is
+  gone, and the largest step is an eighth of a clock in place of a fortieth. b read 32.1082 and 2.52703 in
+  place of 32.1081 and 2.5269 counts, κ the same to five digits.
+- **Ratio decks.** Direct Newton never converges on the ratio fixture, so the operating points start with gmin
+  stepping (`noopiter`), 15 s in place of 18 s for the 22 points, with the same currents to six digits.
+- **Start-up deck.** It ran 30 us. The slowest settling over the corners is 3.4 us, so it now runs 15 us.
+
