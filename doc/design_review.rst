@@ -163,17 +163,19 @@ belong to standby and the drawn blocks and enter this table with the work that c
        sf_n40C_1v62, and the model's INL reached 0.76 count at the cold low-power corners.
      - serious
      - The comparator's preamplifier draws a sixth of its tail current in the low-power range and its
-       loads grow five times, so its lag stays about the same in counts in both ranges. The cancel stack
-       runs 13 clocks, so b lies near 0.6 count in both ranges.
+       loads grow five times, so its lag stays about the same in counts in both ranges. The cancel window
+       ends on a falling edge after 12.5 clocks. b is now 0.63 to 0.77 count, within 0.05 count between the
+       ranges, and every code reads exactly, full scale included. b passes 0.75 at ss_n40C_1v62 fast (0.77).
      - offset table in both ranges at every corner and the codes of the conv bench (doc/design_notes.md,
-       Offset in both ranges), comparator_lag row, model_inl row, RUNREF
+       Offset in both ranges), comparator_lag row, model_inl row, CI run at 6d3032a
    * - D4
      - CI needed about 308 CPU-minutes, 154 minutes on a 2-core machine against the 120 allowed, before the
        standby and mode benches were added.
      - serious
      - Whole-column decks with a largest step of an eighth of a clock and slots as long as their
-       conversions, comparator searches with a 0.5 ns step and a static search alone for the mismatch
-       samples, block decks without a second operating point, parse or analysis. .ci/run prints the CPU time
-       of the whole run, and the README keeps a budget a bench.
+       conversions, comparator searches with a 0.1 ns step and a static search alone for the mismatch
+       samples, block decks without a second operating point or analysis. .ci/run prints the CPU time of
+       the whole run, and the README keeps a budget a bench. CI now takes 216.7 CPU-minutes, still over the
+       200. Two changes of locked rows that would take about 43 more are proposed to the lock's owner.
      - CPU table and the values before and after in doc/design_notes.md (Simulation time), CPU time
-       printed by .ci/run, RUNREF
+       printed by .ci/run in the CI run at 6d3032a

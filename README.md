@@ -22,7 +22,7 @@ iref -> replica_bias (range) -> vb -+-> 16 bit cells + keep-alive -> bl -> colum
 
 ## Results
 
-All figures below come from `bash .ci/run` on a clean clone of commit 39660dc with an empty HOME, which ran
+All figures below come from `bash .ci/run` on a clean clone of commit 6d3032a with an empty HOME, which ran
 `signoff run` on both configurations and ended SIGNOFF PASS on each. column_core is simulated from its drawn
 layout, extracted with capacitance only by Magic, and every other block from its transistor schematic with
 estimated wire loads. Each figure is the worst over the five corners (tt_27C_1v80, ss_n40C_1v62,
@@ -32,38 +32,40 @@ configuration (signoff/column_core.toml) found no DRC error and an LVS match, an
 | Figure | Specification | Result | Worst at |
 |---|---|---|---|
 | Bitline deviation from its 8-cell value, 1 to 16 cells (column) | at most 10 mV | 1.10 mV | fs_125C_1v62, fast |
-| Bitline deviation, drawn core alone (column_core) | at most 10 mV | 1.10 mV | ff and fs at 125 C, fast |
+| Bitline deviation, drawn core alone (column_core) | at most 10 mV | 1.10 mV | fs_125C_1v62, fast |
 | Clamp loop phase margin, 1 to 16 cells | at least 55 deg | 70.0 deg | ff_125C_1v98, low power |
 | Clamp loop phase margin, zero products (our own row) | at least 55 deg | 61.4 deg | ff_125C_1v98, low power |
-| Code error at 0, 1, 8, 15 and 16 products (trim 7) | at most 1 count | 1 count | sf_n40C_1v62, low power, 16 products read 31 |
+| Code error at 0, 1, 8, 15 and 16 products (trim 7) | at most 1 count | 0 count | |
 | Conversion time, full scale, fast | at most 1.2 us | 1.121 us | ss_n40C_1v62 |
 | Conversion time, full scale, low power | at most 4.8 us | 4.481 us | ss_n40C_1v62 |
-| Supply current at full activity, fast (typical) | at most 120 uA | 72.4 uA | tt_27C_1v80 |
-| Supply current at full activity, low power (typical) | at most 35 uA | 25.2 uA | tt_27C_1v80 |
+| Supply current at full activity, fast (typical) | at most 120 uA | 72.8 uA | tt_27C_1v80 |
+| Supply current at full activity, low power (typical) | at most 35 uA | 20.4 uA | tt_27C_1v80 |
 | Written pattern read as dot products, typical, both ranges | at most 1 count | 0 count | |
 | Written pattern read as dot products, every corner, fast | at most 1 count | 0 count | |
 | Gain error before trim, mean ± 3 sigma of 20 samples (typical) | within ±8 % | -4.9 % to +5.3 % | low power |
-| Gain error after the model's trim, mean ± 3 sigma of 20 samples (typical) | within ±2 % | -1.76 % to +0.88 % | low power |
-| Model code against the transistors at 0, 8 and 16 products | at most 1 count | 1 count | sf_n40C_1v62, low power (model 32, transistors 31) |
+| Gain error after the model's trim, mean ± 3 sigma of 20 samples (typical) | within ±2 % | -1.34 % to +0.95 % | low power |
+| Model code against the transistors at 0, 8 and 16 products | at most 1 count | 0 count | |
 | Bias loop phase margin | at least 55 deg | 80.1 deg | ff_125C_1v98, low power |
 | Start-up, bias and bitline settled after the supply ramp | at most 10 us | 3.40 us | sf_n40C_1v62, low power |
-| Comparator input offset, mean ± 3 sigma of 20 samples (our own row) | within ±5 mV | -3.5 to +2.5 mV | tt_27C_1v80, fast |
-| Comparator lag on the falling ramp (our own row) | at most 5 mV | 4.31 mV | fs_125C_1v62, fast |
+| Comparator input offset, mean ± 3 sigma of 20 samples (our own row) | within ±5 mV | -4.95 to +3.99 mV | tt_27C_1v80, fast |
+| Comparator lag on the falling ramp (our own row) | at most 5 mV | 4.28 mV | fs_125C_1v62, low power |
 | Sequencer RTL bench failures, reset unknowns (Icarus) | 0 | 0, 0 | |
 | Sequencer routing violations (routed block) | 0 | 0 | |
-| Sequencer setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup 5.28 ns, hold 0.23 ns | slow (setup), fast (hold) |
-| Model INL over all 17 sums after trim (stretch) | at most 0.5 count | 0.76 count, missed | sf_n40C_1v62, low power |
+| Sequencer setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup 4.45 ns, hold 0.23 ns | slow (setup), fast (hold) |
+| Model INL over all 17 sums after trim (stretch) | at most 0.5 count | 0.53 count, missed | ss_n40C_1v62, low power |
 | Gain drift from -40 to 125 C at fixed trim (stretch) | within ±1 % | +0.36 % | fs_125C_1v62, low power |
 
 Every code of the conv bench (sums 1, 16, 0, 15 and 8) and of the pattern bench (six sums of a written pattern
-and its complement) below full scale is exact at every corner in both ranges. Full scale reads 31 at
-sf_n40C_1v62 in the low-power range and 32 everywhere else. Supply current is measured over the full-scale
-conversion, sequencer and comparator included. The three planted faults (a cancel one clock long in the RTL,
-a small comparator input pair, and trim legs at twice their width) were each caught by their row. The model
-INL row is a stretch row and gates nothing. It is missed at the cold corners in the low-power range, where the
-trim that the model finds in the fast range is one step below typical's (doc/design_notes.md, Model and trim).
-doc/datasheet.md gives every figure with its minimum, typical and maximum. `signoff/pending` lists what is
-still open.
+and its complement) is exact at every corner in both ranges, full scale included. The conversion's offset b
+is 0.63 to 0.77 count, within 0.05 count between the ranges at each corner (doc/design_notes.md, Offset in
+both ranges). Supply current is measured over the full-scale conversion, sequencer and comparator included.
+A full-scale conversion takes 146.8 pJ in the fast range and 164.7 pJ in the low-power range at tt_27C_1v80
+(energy bench, doc/datasheet.md). The three planted faults (a cancel window one clock long in the RTL, a small
+comparator input pair, and trim legs at twice their width) were each caught by their row. The model INL row
+is a stretch row and gates nothing. It is missed only at ss_n40C_1v62 in the low-power range, where the
+trim that the model finds in the fast range is one step below typical's. The comparator offset row holds
+with 0.05 mV to spare. doc/datasheet.md gives every figure with its minimum, typical and maximum.
+`signoff/pending` lists what is still open.
 
 ## Use
 
@@ -85,26 +87,49 @@ another corner and range. `make blocks` runs the benches of the
 comparator, the synthesised sequencer, the mirror and the integrator alone. `make crossings` runs each
 block's shortest bench at the corner crossings of process, temperature, supply and passives
 (`crossings/cim_column_crossings.toml`), which CI leaves out. `make offset` runs the short benches that
-split the conversion's offset into its parts. `make datasheet` draws the plots of doc/datasheet.md and writes
+split the conversion's offset into its parts. `make energy` runs the conv sequence with each block on its own
+supply probe at one corner in both ranges and prints the energy of the full-scale conversion by block. `make datasheet` draws the plots of doc/datasheet.md and writes
 its characteristics table (doc/datasheet_table.md) from the last `signoff run signoff/cim_column.toml`. `make flow`
 places and routes the sequencer (see Sequencer flow).
 
 ## Run time
 
-All of CI took 40.2 minutes (2,410 s wall) on 8 cores on a clean clone of 39660dc with an empty HOME. The
-column's spec checks took 2,011 s and its three planted faults 309 s, and the drawn core's configuration
-(DRC, LVS, extraction and its bitline bench at every corner) under 2 minutes. Summed from the start and end of
-each run, the spec checks took about 263 CPU-minutes: 80 for the conv bench, 56 for the model bench (block
-decks and its whole-column run of three conversions), 40 for the trim bench (40 runs of block decks), 39 for
-the pattern bench and 20 for the comparator. Two earlier runs of the same benches took 41.4 minutes (0970681)
-and 46.1 minutes (7ca1852, spec checks 2,385 s), and a later one at 9fe50ec, which changed only docs and
-plots, took 43.5 minutes (2,612 s) with the same verdicts. The model benches now run the comparator's two threshold
-searches alone and the trim bench reads the low-power ratio at its one setting, which took 20 CPU-minutes off
-the trim bench. The spread between runs of the same tree is several minutes, so the margin to 45 minutes is
-thin. A conv run takes 313 s at tt_27C_1v80 in the fast range (`signoff sim` at 7146171), five conversions and a
-16-row write, about 1.0 CPU-minute a conversion. Before that commit batch-mode ngspice ran the conv deck's
-transient twice (doc/design_notes.md, Model and trim). Most of a whole-column run goes into the synthesised
-sequencer's transistors at each clock edge.
+CI must finish on a 2-core machine within its 120 minutes, so the whole of `.ci/run` is held within 200
+CPU-minutes, with 40 of them kept for the standby and mode decks that come next. `.ci/run` ends by printing the
+CPU time of the whole run, user and system time of every process that it waited for. On a clean clone of
+6d3032a with an empty HOME it printed 216.7 CPU-minutes (214.2 user, 2.5 system), 31 minutes on 8 cores,
+which is over the 200. Each bench's share below is summed from the start and end of its runs in that CI run,
+one ngspice a core, so it is close to its CPU time. The budget is what each bench may take for the whole to
+fit 200 with the standby and mode decks in.
+
+| Part | Runs | Budget (CPU-min) | Measured (CPU-min) |
+|---|---|---|---|
+| conv | 10 | 52 | 59.5 |
+| model | 10 | 14 | 43.8 |
+| pattern | 6 | 32 | 36.4 |
+| trim | 40 | 15 | 28.3 |
+| bitline, clamp_loop, bias_loop | 30 | 13 | 14.9 |
+| strongarm | 30 | 7 | 7.0 |
+| gain | 40 | 6 | 6.4 |
+| startup, drift | 20 | 5 | 4.8 |
+| flow, logic | 2 | 2 | 1.2 |
+| planted faults of the column | 3 | 6 | about 6 |
+| column_core configuration (DRC, LVS, extraction, core_bitline) | 10 | 6 | about 7 |
+| synthesis, layout, unit tests | | 1 | under 1 |
+| standby and mode decks (not built yet) | | 40 | |
+| whole run | | 199 | 216.7 |
+
+The model and trim budgets assume two changes of the locked rows that the conv and trim benches would serve
+(doc/design_notes.md, Simulation time): the model's agreement read from the conv bench's own conversions of 0,
+8 and 16 products (about 30 CPU-minutes), and the trimmed ratio of both ranges read from one trim run a sample
+(about 13). With both the whole would take about 174 CPU-minutes, under 200 but without the 40 kept for the
+standby and mode decks. The conv and pattern budgets hold about 12 CPU-minutes that no lever found so far
+takes off. Before this work CI took about 308 CPU-minutes (design review, D4), and the column's configuration
+alone 271.5 on a shared machine (run of 06ef602).
+
+The whole-column decks (conv, pattern and the model's transistor run) take about 130 of the 217 CPU-minutes.
+Most of a whole-column run goes into the synthesised sequencer's transistors, which switch at every clock
+edge, and about 18 s of each run into parsing its 86 kit cells.
 
 ## Model
 
@@ -118,7 +143,7 @@ run's corner, range and mismatch sample, through the header and netlists that si
 | ratio α(trim)·r | (I16 − I0)/16 in reference units (Iref/8) at 1.00 V, every trim | benches/ratio_sweep.sp |
 | gain g | κ · α(trim)·r · mean of the ratio over the ramp from 0.70 V to the top | ratio_sweep.sp, model_integrator.sp |
 | κ | (B(16) − B(1)) over the DC column charge of the same two sums | benches/model_integrator.sp |
-| keep-alive against cancel | κ · 16 · keep/8 − 13 · cancel/8 | ratio_sweep.sp |
+| keep-alive against cancel | κ · 16 · keep/8 − 12.5 · cancel/8 | ratio_sweep.sp |
 | phase edges | B(k) − κ · column charge + cancel charge | model_integrator.sp |
 | comparator | (lag − offset)/count | benches/strongarm.sp, its two threshold searches alone |
 | leakage | current into vint over 16 + 2k clocks, in counts | benches/leakage.sp |
@@ -170,20 +195,20 @@ with one corner loaded in each openroad session.
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
 | violations | 0 | 0 | |
-| setup_slack_ns | at least 0 | 5.281 ns | slow, recovery of rst_n at the falling-edge register cmp_sampled |
-| hold_slack_ns | at least 0 | 0.227 ns | fast, done to rst_int |
+| setup_slack_ns | at least 0 | 4.450 ns | slow, the falling-edge register can_cut to the can_en output |
+| hold_slack_ns | at least 0 | 0.234 ns | fast, done to rst_int |
 
-These come from `signoff sim signoff/cim_column.toml flow` at 248cb68, which took 72 s wall and 91 CPU-seconds
-(the flow runs on 2 threads). The block is 52.4 um square at 48 % utilisation, and hold repair found nothing to
-fix. LVS of the routed block is not run, and none is claimed.
+These come from the flow bench of the CI run at 6d3032a (69 s). The falling-edge register of the cancel window
+launches half a clock late, so its path to the can_en output holds the least setup slack. LVS of the routed
+block is not run, and none is claimed.
 
-The column's decks simulate build/sequencer.sp, the netlist of the project's own synthesis (80 cells, 11 of them
-buf_2 output buffers), because the flow synthesises the RTL again with its own script and the two netlists share
-neither cells nor instance names, and no equivalence check between them is run. The flow's synthesis has 78
-cells with the same 18 flip-flops but other logic (six ha_1 and three mux2i_1 among them), and routing keeps 77
-of them at their size, removes a buf_6 and adds 19, for 96 cells in 6_final.v: 14 clkdlybuf4s15_1 port buffers,
-three clkbuf_8 and a clkinv_1 load in the clock tree, and a buf_2 on the reset net. The layout also holds 28
-tap cells and 224 fill cells, with no decap cells, which 6_final.v leaves out.
+The column's decks simulate build/sequencer.sp, the netlist of the project's own synthesis (86 cells, 11 of them
+buf_2 output buffers, 19 flip-flops), because the flow synthesises the RTL again with its own script and the
+two netlists share neither cells nor instance names, and no equivalence check between them is run. At 248cb68,
+before the cancel window's falling-edge register, the routed block was 52.4 um square at 48 % utilisation and
+6_final.v held 96 cells, 19 of them added by the flow (14 clkdlybuf4s15_1 port buffers, three clkbuf_8 and a
+clkinv_1 load in the clock tree, and a buf_2 on the reset net), with 28 tap cells and 224 fill cells beside
+them. Those counts were not taken again at 6d3032a.
 
 ## Tools
 

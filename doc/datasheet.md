@@ -59,7 +59,7 @@ The characteristics table is in [datasheet_table.md](datasheet_table.md). It giv
 sign-off its least, typical (tt_27C_1v80) and greatest value over the five corners (tt_27C_1v80, ss_n40C_1v62,
 ff_125C_1v98, sf_n40C_1v62, fs_125C_1v62), in each range where the row runs both. `scripts/datasheet.py`
 (`make datasheet`) writes it and draws the plots below from the run folder of `signoff run
-signoff/cim_column.toml`. The present table and plots come from that run at commit 39660dc, made by
+signoff/cim_column.toml`. The present table and plots come from that run at commit 6d3032a, made by
 `bash .ci/run` on a clean clone, which ended SIGNOFF PASS.
 
 In that run column_core is simulated from its drawn layout, extracted with capacitance only by Magic, and every
@@ -72,12 +72,13 @@ whose parameters the same run simulated at each corner.
 
 | Main figure | Min | Typ | Max | Source |
 |---|---|---|---|---|
-| Code error at 0, 1, 8, 15, 16 products (trim 7), count | 0 | 0 | 1 | transistors; 16 products read 31 at sf_n40C_1v62, low power |
-| Conversion time, full scale, fast / low power, us | 1.120 / 4.401 | 1.120 / 4.480 | 1.121 / 4.481 | transistors |
-| Supply current at full activity, fast / low power, uA | 69.6 / 24.4 | 72.4 / 25.2 | 81.1 / 31.1 | transistors, conv bench |
+| Code error at 0, 1, 8, 15, 16 products (trim 7), count | 0 | 0 | 0 | transistors |
+| Conversion time, full scale, fast / low power, us | 1.120 / 4.480 | 1.120 / 4.480 | 1.121 / 4.481 | transistors |
+| Supply current at full activity, fast / low power, uA | 70.1 / 19.8 | 72.8 / 20.4 | 81.8 / 26.3 | transistors, conv bench |
+| Energy of a full-scale conversion, fast / low power, pJ | | 146.8 / 164.7 | | transistors, energy bench, typical only |
 | Ratio error before trim, mean ± 3 sigma of 20 samples, % | -4.85 | +0.19 (fast mean) | +5.30 | typical, both ranges |
-| Ratio error after the model's trim, mean ± 3 sigma of 20 samples, % | -1.76 | -0.47 (fast mean) | +0.88 | model trim, transistor ratio, typical, both ranges |
-| Model code against the transistors, count | 0 | 0 | 1 | model against transistors |
+| Ratio error after the model's trim, mean ± 3 sigma of 20 samples, % | -1.34 | -0.23 (fast mean) | +0.95 | model trim, transistor ratio, typical, both ranges |
+| Model code against the transistors, count | 0 | 0 | 0 | model against transistors |
 | Noise over the integration window, count rms | 0.022 | 0.025 (fast), 0.022 (low power) | 0.025 | .noise estimate, model bench |
 
 ## Conversion transfer
@@ -88,37 +89,38 @@ The lines give the model's code for every sum of 0 to 16 products at each corner
 model finds in the fast range of that corner, and below them the distance of 2k·g + b from the middle of code
 2k's bin. Below 0.5 every sum reads exactly. The circles are the transistor codes of the conv bench for 1, 16,
 0, 15 and 8 products at trim 7. The transfer comes from `make records` on the block figures of the run at
-39660dc (build/model/transfer.csv). The model reads every sum exactly at every corner in the fast range. In the
-low-power range at ss_n40C_1v62 and sf_n40C_1v62 its trim is one step lower (6) than at typical, and 12 or 13
-to 16 products read one count low (INL 0.65 and 0.76 count, a stretch row). With trim 7, as in the conv bench,
-the transistors read every sum exactly there except 16 products at sf_n40C_1v62, which reads 31.
+6d3032a (build/model/transfer.csv). The model reads every sum exactly at every corner in both ranges but one:
+at ss_n40C_1v62 in the low-power range its trim is one step lower (6) than at typical, and 16 products read
+31 there (INL 0.53 count, a stretch row). With trim 7, as in the conv bench, the transistors read every sum
+exactly at every corner in both ranges, full scale included.
 
 Over 1,000 mismatch draws at each corner in both ranges, each draw trimmed on the model at typical in the fast
-range (`make records`, ratio sigma 1.60 % and comparator sigma 1.0 mV from the run's 20-sample benches, noise
-as estimated), every part reads every sum within one count, at every corner in both ranges.
+range (`make records`, ratio sigma 1.60 % and comparator sigma 1.49 mV from the run's 20-sample benches, noise
+as estimated), every part reads every sum within one count, at every corner in both ranges. Between 588 and 985
+of the 1,000 parts read all five sums exactly at a corner and range.
 
 ## Trim
 
 ![Column-to-reference ratio against trim setting](plots/trim.png)
 
 Each trim step adds about 1.08 % to the column-to-reference ratio (model bench, ratio sweep on the drawn
-core, bias and mirror, every corner and range of the run at 39660dc). Trim 7 reads between 0.997 and 1.002 at
-every corner. The trim is found once, in the fast range, as the lowest setting whose modelled all-ones
-conversion reads 32, and the same setting serves the low-power range. Over 20 mismatch samples at typical the
-model's setting ran from 4 to 9, and the transistor ratio error at that setting was -1.10 to +0.15 % in the
-fast range and -1.40 to +0.63 % in the low-power range (trim bench).
+core, bias and mirror, every corner and range of the run at 6d3032a). The trim is found once, in the fast
+range, as the lowest setting whose modelled all-ones conversion reads 32, and the same setting serves the
+low-power range. Over 20 mismatch samples at typical the model's setting ran from 4 to 9, and the transistor
+ratio error at that setting was -0.82 to +0.40 % in the fast range and -0.71 to +0.63 % in the low-power range
+(trim bench).
 
 The gain drifts from -40 to 125 C at fixed trim by +0.06 to +0.36 % on the nominal devices (drift bench,
 transistors). A trimmed part also keeps the mismatch part of its ratio error, which the trim holds fixed while
 gm/I moves it as 1/T. Over the 20 samples of the gain bench this adds -1.22 to +1.52 % from -40 to 125 C, so
-the worst sample drifts by +1.88 % (model, `make records` on the run at 39660dc).
+the worst sample drifts by +1.88 % (model, `make records` on the run at 6d3032a).
 
 ## Noise
 
 The noise of cells, clamp and mirror is a .noise estimate, because ngspice has no periodic noise analysis.
 The column's output current density is integrated over the 16-clock integration window, and comes to 0.022
-to 0.025 count rms at every corner (model bench, run at 39660dc). It is far below the comparator's offset
-(1.0 mV sigma, 0.05 count).
+to 0.025 count rms at every corner (model bench, run at 6d3032a). It is far below the comparator's offset
+(1.49 mV sigma, 0.07 count).
 
 ## Bitline regulation
 
@@ -126,7 +128,7 @@ to 0.025 count rms at every corner (model bench, run at 39660dc). It is far belo
 
 The bitline moves from its 8-cell value by at most 1.1 mV over 1 to 16 active cells at every corner, in both
 ranges (limit 10 mV). It sits between 282 mV (ff_125C_1v98) and 462 mV (ss_n40C_1v62). From the run at
-39660dc, bitline bench, column_core extracted.
+6d3032a, bitline bench, column_core extracted.
 
 ## Clamp loop
 
@@ -134,7 +136,7 @@ ranges (limit 10 mV). It sits between 282 mV (ff_125C_1v98) and 462 mV (ss_n40C_
 
 The clamp's loop gain is broken at the cascode gate and shown with 1 and 16 active cells at every corner.
 Unity gain falls between 5.4 and 8.8 MHz. The phase margin is 70.0 to 82.3 degrees over 1 to 16 cells and at
-least 61.4 degrees at zero products (keep-alive alone, ff_125C_1v98, low power). From the run at 39660dc,
+least 61.4 degrees at zero products (keep-alive alone, ff_125C_1v98, low power). From the run at 6d3032a,
 clamp_loop bench, column_core extracted.
 
 ## Supply current
@@ -142,16 +144,16 @@ clamp_loop bench, column_core extracted.
 ![Supply current at every corner, and over one conversion](plots/supply.png)
 
 The left plot gives the mean supply current over the full-scale conversion (16 active products) at each
-corner, sequencer and comparator included. At tt_27C_1v80 it is 72.4 uA in the fast range and 25.2 uA in the
-low-power range, and the highest is at ff_125C_1v98 (81.1 and 31.1 uA). The right plot shows the current
+corner, sequencer and comparator included. At tt_27C_1v80 it is 72.8 uA in the fast range and 20.4 uA in the
+low-power range, and the highest is at ff_125C_1v98 (81.8 and 26.3 uA). The right plot shows the current
 averaged over each clock of that conversion at tt_27C_1v80. The peaks at clocks 6 and 22 fall on the phase
-edges. From the run at 39660dc, conv bench, column_core extracted.
+edges. From the run at 6d3032a, conv bench, column_core extracted.
 
 ## Energy
 
 A full-scale conversion (16 active products) takes 146.8 pJ in the fast range and 164.7 pJ in the low-power
 range at tt_27C_1v80, from the clock edge that samples its start to done. By block supply, in pJ (energy
-bench, `make energy` at 2c76809, column_core extracted, every other block from its schematic):
+bench, `make energy` on the circuits of 6d3032a, column_core extracted, every other block from its schematic):
 
 | Block | Fast | Low power |
 |---|---|---|
@@ -171,8 +173,8 @@ range. The clamp amplifiers in column_core draw the same 1.5 uA in both ranges.
 ## Sequencer
 
 The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`) with a 20 ns clock. The routed
-block has no violation, and its worst slack with 5 % derates is +5.28 ns for setup (slow corner) and
-+0.23 ns for hold (fast corner), from the flow bench of the run at 39660dc. The column's decks simulate the
+block has no violation, and its worst slack with 5 % derates is +4.45 ns for setup (slow corner) and
++0.23 ns for hold (fast corner), from the flow bench of the run at 6d3032a. The column's decks simulate the
 synthesis netlist, as the README explains (Sequencer flow), and no LVS of the routed block is claimed.
 
 ## Core layout

@@ -701,13 +701,73 @@ falling edge in the middle of the fifteenth integration clock, 12.5 clocks, thro
 the sequencer whose output cuts can_en. A range-dependent window (13 clocks fast, 12.5 low power) was
 built and run as well. It fixed the low-power full scale but left the ff_125C_1v98 fast margin at zero.
 
+### Offset table
+
+Start, keep, de-integration, B and g come from `signoff sim signoff/cim_column.toml offset --corner C --at
+fast=F` on the circuits of the CI run at 6d3032a (the offset deck reads B with the comparator left out, as in
+the tables above). The low-power rows ran with a sequencer that cut the window to 12.5 clocks in the low-power
+range alone, which is the same window there. The lag from the strongarm bench of that CI run, and the codes from its conv bench (sums 1,
+16, 0, 15 and 8, expected 2 32 0 30 16), drawn core extracted and every other block from its schematic. b is
+B plus the lag in counts. Strobe 32 is vint less vth at the 32nd strobe of the 16-product conversion, which
+counts while it lies above minus the lag.
+
+| Corner | Range | Start | Keep | De-integration | B | g | Count (mV) | Lag (mV) | b | 32g + b | Strobe 32 (mV) | Conv codes |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | fast | -0.03 | 0.43 | +0.11 | 0.51 | 0.9833 | 19.5 | 3.13 | 0.67 | 32.14 | +0.1 | 2 32 0 30 16 |
+| tt_27C_1v80 | low power | -0.03 | 0.42 | +0.05 | 0.45 | 0.9830 | 19.6 | 3.81 | 0.65 | 32.1 | -1.4 | 2 32 0 30 16 |
+| ss_n40C_1v62 | fast | +0.02 | 0.43 | +0.14 | 0.59 | 0.9895 | 17.3 | 3.12 | 0.77 | 32.44 | +5.0 | 2 32 0 30 16 |
+| ss_n40C_1v62 | low power | +0.02 | 0.43 | +0.05 | 0.49 | 0.9855 | 17.4 | 4.16 | 0.73 | 32.27 | +1.0 | 2 32 0 30 16 |
+| ff_125C_1v98 | fast | -0.05 | 0.44 | +0.13 | 0.52 | 0.9808 | 22.2 | 3.26 | 0.66 | 32.05 | -1.6 | 2 32 0 30 16 |
+| ff_125C_1v98 | low power | -0.04 | 0.43 | +0.08 | 0.46 | 0.9819 | 23.0 | 3.81 | 0.63 | 32.05 | -2.3 | 2 32 0 30 16 |
+| sf_n40C_1v62 | fast | -0.03 | 0.43 | +0.13 | 0.53 | 0.9825 | 19.3 | 2.89 | 0.68 | 32.12 | +0.3 | 2 32 0 30 16 |
+| sf_n40C_1v62 | low power | -0.02 | 0.42 | +0.05 | 0.46 | 0.9809 | 19.5 | 3.8 | 0.65 | 32.04 | -2.4 | 2 32 0 30 16 |
+| fs_125C_1v62 | fast | -0.05 | 0.44 | +0.14 | 0.53 | 0.9816 | 19.5 | 3.49 | 0.71 | 32.12 | -0.4 | 2 32 0 30 16 |
+| fs_125C_1v62 | low power | -0.05 | 0.43 | +0.07 | 0.45 | 0.9836 | 20.4 | 4.28 | 0.66 | 32.14 | -0.9 | 2 32 0 30 16 |
+
+Every code of the conv bench reads exactly at every corner in both ranges, full scale included, and so does
+every code of the pattern bench. b lies within 0.02 to 0.05 count of the other range at each corner, and
+within 0.63 to 0.77 count. It passes 0.75 at ss_n40C_1v62 in the fast range, where B is highest (the slow
+reference start) and the MIM is high, so a count is only 17.3 mV and the lag weighs most in counts. The
+lowest 32g + b is 32.04 (sf_n40C_1v62, low power), so full scale holds there by 0.04 count, and a cancel
+shorter by another half clock to take ss fast under 0.75 would give that back. Before this change b was 0.78 to
+0.89 fast and 0.57 to 0.62 low power, and full scale read 31 at sf_n40C_1v62 low power.
+
+At typical b is 0.67 fast, and with κ = 0.9838 (After, above) (1 − b/32)/κ = 0.995, the middle of the 0.990
+to 1.000 band. The model reads b = 0.65 and κ = 0.9868 at typical in the fast range, and its trim stays at 7
+there. The trimmed ratio error over 20 samples is −1.34 to +0.95 % (mean ± 3σ, low power), against −1.76 to
++0.88 % before.
+
+The model's INL (a stretch row) is 0.19 to 0.43 count at every corner in both ranges except ss_n40C_1v62 in
+the low-power range, 0.53. There the model finds trim 6 in the fast range, because g at ss is 0.6 % above
+typical, and at trim 6 the sum of 16 products sits 0.53 count below the middle of its bin. The transistors
+at trim 7 read 32 there. The runs that recorded it: 0.76 at sf_n40C_1v62 low power with the earlier
+comparator and the 12-clock cancel (CI run at 39660dc), 0.75 there with the same circuits and the present
+benches (run on a copy of 06ef602, Simulation time below), and 0.53 at ss_n40C_1v62 low power with the present
+comparator and cancel (CI runs at 2c76809 and 6d3032a). Its cause is the trim that the model finds at ss. Meeting
+it would need a larger b at ss in the low-power range, and ss fast already sits above 0.75.
+
+Our own comparator_offset row holds with little room: −4.95 to +3.99 mV (mean ± 3σ of 20 samples) against
+±5 mV. The loads of 90 kOhm give the preamplifier a gain near 8 in place of 12, so the latch's own offset
+weighs more. Longer loads would raise the lag and b at ss fast with it.
+
+### Records
+
+`make records` on the block figures of the CI run at 6d3032a, seed 20261225, model only. Over 1,000 mismatch
+draws at each corner in both ranges (ratio σ 1.60 %, comparator σ 1.49 mV, each draw trimmed on the model at
+typical in the fast range), every part reads every one of 0, 1, 8, 15 and 16 products within one count. Between
+588 and 985 of the 1,000 parts read all five exactly in the fast range and between 763 and 937 in the
+low-power range, against 34 to 65 % there before, because the fast-range trim now fits the low-power range as well.
+The transfer of all 17 sums at the model's trim of each corner is exact everywhere but at ss_n40C_1v62 in the
+low-power range, where 16 products read 31 at the model's trim 6 (the stretch row above). The drift of the
+trimmed samples is unchanged (+1.88 % at worst, the same gain and drift benches).
+
 ### Energy of a conversion
 
 benches/energy.sp (`make energy`) runs the conv sequence with the column's blocks instanced one by one at the
 top of the deck, each on its own 0 V probe from vdd, and integrates each probe's current over the full-scale
 conversion, from the clock edge that samples its start to done. `signoff sim signoff/cim_column.toml energy
---corner tt_27C_1v80 --at fast=0,1` at 2c76809 (drawn core extracted, every other block from its schematic),
-in pJ:
+--corner tt_27C_1v80 --at fast=0,1` on the circuits of 6d3032a (drawn core extracted, every other block from
+its schematic), in pJ:
 
 | Block | Fast before | Fast now | Low power before | Low power now |
 |---|---|---|---|---|
@@ -765,4 +825,89 @@ levers, each checked against the figures it could move:
 - **Ratio decks.** Direct Newton never converges on the ratio fixture, so the operating points start with gmin
   stepping (`noopiter`), 15 s in place of 18 s for the 22 points, with the same currents to six digits.
 - **Start-up deck.** It ran 30 us. The slowest settling over the corners is 3.4 us, so it now runs 15 us.
+
+CPU time, summed from the start and end of each run of a bench (one ngspice a core, so close to its CPU time).
+Before: `signoff run signoff/cim_column.toml -j 8` on a clean tree of 06ef602, which shared the machine with
+other runs for most of its 47 minutes, so its runs read about a fifth above their CPU time (332 summed
+against 271.5 CPU-minutes of user and system time for the whole run). After: the CI run at 6d3032a on a clean
+clone, 31 minutes on 8 cores with nothing else running.
+
+| Bench | Runs | Before (min) | After (min) |
+|---|---|---|---|
+| conv | 10 | 67.7 | 59.5 |
+| model | 10 | 100.6 | 43.8 |
+| pattern | 6 | 40.1 | 36.4 |
+| trim | 40 | 61.3 | 28.3 |
+| bitline | 10 | 6.7 | 7.3 |
+| strongarm | 30 | 26.0 | 7.0 |
+| clamp_loop | 10 | 5.7 | 6.5 |
+| gain | 40 | 6.7 | 6.4 |
+| startup | 10 | 11.4 | 3.5 |
+| drift, bias_loop, flow, logic | 22 | 6.2 | 3.6 |
+| spec checks of the column | | 332.4 | 202.1 |
+| whole run of .ci/run, CPU time | | | 216.7 |
+
+The whole of CI took 216.7 CPU-minutes at 6d3032a, printed by .ci/run, against the 200 aimed for. The earlier
+attempts: 230.8 CPU-minutes for the column's configuration alone with these benches on the circuits of 06ef602
+(shared machine), and 222.2 for the column's configuration alone at 2c76809 (the CI run that stopped at the
+comparator search). The whole-column decks (conv, pattern and the model's transistor run) take about 130 of
+the 217, and in each of their runs about 18 s of CPU goes into parsing the sequencer's 86 kit cells. Two
+changes of the locked limits would bring the whole to about 174, under 200 but without the 40 CPU-minutes
+kept for the standby and mode decks:
+
+- model_agreement read from the conv bench's own conversions of 0, 8 and 16 products, which the model bench
+  converts again at the same corner, range and trim. Its transistor run is about 3 CPU-minutes of each model
+  run, about 30 in all.
+- gain_error_trimmed read in both ranges from one trim run a sample. Each of the 40 runs simulates the
+  fast-range block decks of its sample, and the runs of the two ranges repeat them, about 13 CPU-minutes.
+
+Smaller levers not yet taken: `noopiter` in the bitline, clamp loop, gain and drift decks (a tenth off the
+bitline deck with the same figures at tt_27C_1v80 fast, the only one tried), and a clock that starts after the
+first write in the conv and pattern decks (about 3 minutes, estimated from their time points).
+
+Values before and after the levers, with the circuits unchanged: `signoff run signoff/cim_column.toml` on a
+copy of 06ef602 with the new benches and model/bench.py (the comparator searches then at 0.5 ns), against the
+run of 06ef602 above, at every corner and range:
+
+| Row | Largest change |
+|---|---|
+| code_error, conversion times, function rows, gain, trim, model agreement, bias loop, start-up, drift, clamp margins, sequencer rows | none |
+| bitline_regulation | 1e-6 mV |
+| supply_current_fast, supply_current_low_power | 0.038 and 0.014 uA (0.05 %) |
+| model_inl (stretch) | 0.008 count |
+| comparator_offset | 0.011 mV |
+| comparator_lag | not measured at fs_125C_1v62 fast (the 0.5 ns search, since replaced) |
+
+Every code, conversion time and current of the conv bench read the same at every corner, the currents within
+0.064 %. The searches now run at 0.1 ns, and read the lag, offset and 3 mV check of the earlier comparator as
+the 50 ps search did at tt_27C_1v80, ss_n40C_1v62 and fs_125C_1v62 fast and fs_125C_1v62 low power (to four
+digits, `signoff sim` runs of the strongarm deck).
+
+### Failures met
+
+- **Sources altered in place in the bitline and clamp loop decks.** Altering the sixteen activation sources in
+  place of `alterparam nact` and `reset` was meant to save a parse a point. Each point then took longer to find
+  its operating point, and the two benches took 9.9 and 7.2 minutes in the CI run at 2c76809 against 6.7 and
+  5.7 before. Both decks parse again for each point, as before.
+- **Comparator searches at 0.5 ns and 0.2 ns.** At 0.5 ns the 3 mV check read 2.70 mV at fs_125C_1v62 in the
+  fast range on the earlier comparator. At 0.2 ns it read 2.70 mV at ff_125C_1v98 in the low-power range and
+  3.28 mV at tt_27C_1v80 in the fast range on the present one, in the CI run at 2c76809, so comparator_lag
+  had no value at ff_125C_1v98. At 0.1 ns both read as at 50 ps (2.93 and 3.05 mV).
+- **Device bypass.** `.options bypass=1` took a fifth off the conv deck's analysis time but moved the supply
+  current by 1.5 %, so it is not used.
+- **Ratio sweep as DC sweeps.** A DC sweep of two trim bits at a time reuses each solution as the next start,
+  but the latches then take their states from nodesets, and 16 cells read 14.09 units in place of 17.12. It
+  was 30 % faster at best and was dropped.
+- **gmin stepping alone.** `gminsteps=0` sent the ratio deck to source stepping, which found an operating
+  point 1e-4 away in the keep-alive current. `noopiter`, which only skips the direct Newton attempt that
+  never converges here, reads the same currents.
+- **The cancel window in the block decks.** The offset deck's line fits and the model's integrator deck both
+  assumed the 12-clock window (from the eighth to the twentieth clock edge). Both now take the window's end
+  from the deck's timing.
+- **Cells of a new synthesis.** Each change of the RTL gave a netlist with other kit cells (or2_0, xor2_1 and
+  o32ai_1 among them), which the column configuration and the model bench's cell list must name. Both lists
+  were brought up to date from build/sequencer_stat.txt.
+- **A short timing comparison.** Timing the first 86 clocks of the old and new conv decks compared an idle
+  stretch with a full-scale conversion, because the slots moved, and suggested a slower circuit. Only whole
+  runs compare.
 
