@@ -98,9 +98,10 @@ CI must finish on a 2-core machine within its 120 minutes, so the whole of `.ci/
 CPU-minutes, with 40 of them kept for the standby and mode decks that come next. `.ci/run` ends by printing the
 CPU time of the whole run, user and system time of every process that it waited for. On a clean clone of
 6d3032a with an empty HOME it printed 216.7 CPU-minutes (214.2 user, 2.5 system), 31 minutes on 8 cores,
-which is over the 200. Each bench's share below is summed from the start and end of its runs in that CI run,
-one ngspice a core, so it is close to its CPU time. The budget is what each bench may take for the whole to
-fit 200 with the standby and mode decks in.
+which is over the 200. A second clean-clone run of the same benches at 4dd5ea9, which changed only docs and
+plots, printed 208.1 (30 minutes), so runs of one tree spread by about 4 %. Each bench's share below is summed
+from the start and end of its runs in the run at 6d3032a, one ngspice a core, so it is close to its CPU time.
+The budget is what each bench may take for the whole to fit 200 with the standby and mode decks in.
 
 | Part | Runs | Budget (CPU-min) | Measured (CPU-min) |
 |---|---|---|---|
@@ -113,8 +114,8 @@ fit 200 with the standby and mode decks in.
 | gain | 40 | 6 | 6.4 |
 | startup, drift | 20 | 5 | 4.8 |
 | flow, logic | 2 | 2 | 1.2 |
-| planted faults of the column | 3 | 6 | about 6 |
-| column_core configuration (DRC, LVS, extraction, core_bitline) | 10 | 6 | about 7 |
+| planted faults of the column | 3 | 6 | 8.0 (run at 4dd5ea9) |
+| column_core configuration (DRC, LVS, extraction, core_bitline) | 10 | 6 | 6.7 |
 | synthesis, layout, unit tests | | 1 | under 1 |
 | standby and mode decks (not built yet) | | 40 | |
 | whole run | | 199 | 216.7 |
@@ -122,7 +123,7 @@ fit 200 with the standby and mode decks in.
 The model and trim budgets assume two changes of the locked rows that the conv and trim benches would serve
 (doc/design_notes.md, Simulation time): the model's agreement read from the conv bench's own conversions of 0,
 8 and 16 products (about 30 CPU-minutes), and the trimmed ratio of both ranges read from one trim run a sample
-(about 13). With both the whole would take about 174 CPU-minutes, under 200 but without the 40 kept for the
+(about 13). With both the whole would take 165 to 174 CPU-minutes, under 200 but without the 40 kept for the
 standby and mode decks. The conv and pattern budgets hold about 12 CPU-minutes that no lever found so far
 takes off. Before this work CI took about 308 CPU-minutes (design review, D4), and the column's configuration
 alone 271.5 on a shared machine (run of 06ef602).

@@ -847,7 +847,9 @@ clone, 31 minutes on 8 cores with nothing else running.
 | spec checks of the column | | 332.4 | 202.1 |
 | whole run of .ci/run, CPU time | | | 216.7 |
 
-The whole of CI took 216.7 CPU-minutes at 6d3032a, printed by .ci/run, against the 200 aimed for. The earlier
+The whole of CI took 216.7 CPU-minutes at 6d3032a, printed by .ci/run, against the 200 aimed for, and 208.1 in a
+second clean-clone run of the same benches at 4dd5ea9 (docs and plots only), so runs of one tree spread by
+about 4 %. The earlier
 attempts: 230.8 CPU-minutes for the column's configuration alone with these benches on the circuits of 06ef602
 (shared machine), and 222.2 for the column's configuration alone at 2c76809 (the CI run that stopped at the
 comparator search). The whole-column decks (conv, pattern and the model's transistor run) take about 130 of
