@@ -130,7 +130,7 @@ let last_pass = lag_search_cs*(1 + decisions_cs)
 * DECISION CASES
 if decisions eq 1
 let tstop = 10e-9 + 11*period + 2e-9
-* Steps of at most 50 ps keep the delays within 1 % of those at 10 ps.
+* Steps of at most 50 ps keep the delays within 1.1 % of those at 10 ps (tt_27C_1v80).
 tran 10p $&tstop 0 50p
 
 let vsup = supply_cs

@@ -811,11 +811,11 @@ levers, each checked against the figures it could move:
 - **Slots.** Each conversion's slot was 60 clocks. It is now the conversion's own length plus two clocks
   (c + 28 for code c), 242 clocks in place of 306 for the conv deck in the fast range. The clocks taken out
   were idle ones, the cheapest of the run.
-- **Comparator searches.** The strongarm bench's threshold searches ran with a 50 ps step. With 0.2 ns they
-  read every threshold as before (lag and check at four corner-ranges equal to four digits). With 0.5 ns
-  the 3 mV check read 2.70 mV at fs_125C_1v62 in the fast range, and the bench rejected its own search, so
-  0.5 ns was dropped. The decision cases run with a 50 ps step in place of 10 ps, which keeps the delays
-  within 1 %.
+- **Comparator searches.** The strongarm bench's threshold searches ran with a 50 ps step. They now run
+  with 0.1 ns, which reads every threshold as 50 ps does (lag, offset and 3 mV check to four digits at the
+  corner-ranges tried, on both comparators). 0.5 ns and 0.2 ns were tried first and dropped (Failures met,
+  below). The decision cases run with a 50 ps step in place of 10 ps, which keeps the delays
+  within 1.1 % at tt_27C_1v80.
 - **Mismatch samples of the comparator.** A mismatch sample of the strongarm bench now runs the static search
   alone, because the offset row is all that reads its samples. A sample takes 3 s in place of about 40 s,
   and so does each sample of the planted comparator fault.
