@@ -58,11 +58,12 @@ offset: all
 	$(SIGNOFF) sim signoff/cim_column.toml offset keepalive --corner $(CORNER) --at fast=$(FAST)
 
 # MODEL
-# model runs the model bench at one corner; records takes the model's long records (1,000 mismatch draws
-# a corner and range, the full transfer and INL, the drift of the trimmed samples) from the block figures of
+# model runs the conv bench at one corner: the whole column on transistors, then the model on the block
+# decks of the same corner and range. records takes the model's long records (1,000 mismatch draws a
+# corner and range, the full transfer and INL, the drift of the trimmed samples) from the block figures of
 # the last signoff run into build/model/.
 model: all
-	$(SIGNOFF) sim signoff/cim_column.toml model --corner $(CORNER) --at fast=$(FAST)
+	$(SIGNOFF) sim signoff/cim_column.toml conv --corner $(CORNER) --at fast=$(FAST)
 
 records:
 	$(PYTHON) -m model.records

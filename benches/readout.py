@@ -6,6 +6,9 @@ import os
 import sys
 
 
+NEEDED = ["time", "v(clk)", "v(start)", "v(done)"] + [f"v(code{bit})" for bit in range(6)]
+
+
 class ReadoutError(Exception):
     pass
 
@@ -149,7 +152,7 @@ def main(argv=None):
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         expected = [int(code) for code in arguments.expect.split(",")]
-        needed = ["time", "v(clk)", "v(start)", "v(done)"] + [f"v(code{bit})" for bit in range(6)]
+        needed = list(NEEDED)
         if arguments.supply:
             needed.append(arguments.supply)
         columns = load(path, needed)

@@ -1,10 +1,12 @@
-"""Command benches of the model: block parameters, agreement with the transistors, and the trim."""
+"""Command benches: the conversion with the model beside it, and the trim."""
 
 import argparse
 import sys
 
+from benches import readout
+
 from . import column
-from .column import CELLS, TRIM_SETTINGS, TYPICAL_TRIM, ModelError, Parameters
+from .column import CELLS, FULL_SCALE, TRIM_SETTINGS, TYPICAL_TRIM, ModelError, Parameters
 from .files import save
 from .spice import Corner
 
@@ -77,26 +79,59 @@ def tag(fast):
     return "fast" if fast else "low_power"
 
 
-# MODEL BENCH
+# CONVERSION BENCH
+# The conv deck's five conversions are read as the conversion bench reads them. Its sums 0, 16 and 8
+# are the model's agreement points, so the model is compared with these transistor codes directly.
 
-def model_bench(corner):
+SUMS = (1, 16, 0, 15, 8)
+SUPPLY = "i(vsup)"
+
+
+def transistor_conversions(corner):
+    """Figures of the conv deck's readout and its codes by number of products."""
+    if corner.fast is None:
+        raise ModelError("the conv bench needs a range (fast = 0 or 1)")
+    found = corner.run("conv.sp", "conv", fast=corner.fast, needed=["vint_max_v", "vint_min_v"])
+    expected = [2 * k for k in SUMS]
+    columns = readout.load(str(corner.folder / "conv.dat"), readout.NEEDED + [SUPPLY])
+    lines = readout.report(columns, corner.vdd, expected, SUPPLY)
+    codes = {k: code for k, (_, _, code) in zip(SUMS, readout.conversions(columns, corner.vdd))}
+    lines += [f"vint_max_v = {found['vint_max_v']:.4f}", f"vint_min_v = {found['vint_min_v']:.4f}"]
+    return lines, codes
+
+
+def trim_or_end(p):
+    """The model's trim, or the end of the sweep nearest full scale where no setting reads 32.
+
+    At that end 2k g + b lies at least half a count from the middle of code 32's bin, so the INL
+    printed for it is a miss, not a crash, and the transistor figures of the run still stand.
+    """
+    try:
+        return column.model_trim(p), True
+    except ModelError:
+        top = TRIM_SETTINGS - 1
+        return (top if column.level(p, CELLS, top) <= FULL_SCALE else 0), False
+
+
+def model_lines(corner, transistor_codes):
     here = parameters(corner, corner.fast, tag(corner.fast))
     save(here, corner.folder / f"params_{tag(corner.fast)}.json")
     trimming = here if corner.fast else parameters(corner, True, "fast", with_noise=False)
-    setting = column.model_trim(trimming)
+    setting, found = trim_or_end(trimming)
+    if not found:
+        print(f"conv: no trim setting reads {FULL_SCALE} on the model; INL at setting {setting}", file=sys.stderr)
 
-    transistors = corner.run("model_conv.sp", "conv", needed=[f"code_k{k}" for k in PRODUCTS])
     lines = []
     worst = 0
     for k in PRODUCTS:
         modelled = column.convert(here, k, TYPICAL_TRIM)
-        simulated = int(transistors[f"code_k{k}"])
-        worst = max(worst, abs(modelled - simulated))
-        lines += [f"model_code_k{k} = {modelled}", f"transistor_code_k{k} = {simulated}"]
+        worst = max(worst, abs(modelled - transistor_codes[k]))
+        lines.append(f"model_code_k{k} = {modelled}")
     lines += [
         f"code_diff = {worst}",
         f"inl_count = {column.inl(here, setting):.4f}",
         f"trim = {setting}",
+        f"trim_found = {int(found)}",
         f"g_t7 = {column.gain(here, TYPICAL_TRIM):.5f}",
         f"b_t7 = {column.offset(here, TYPICAL_TRIM):.4f}",
         f"kappa = {here.kappa:.5f}",
@@ -109,35 +144,45 @@ def model_bench(corner):
 # TRIM BENCH
 
 def trim_bench(corner):
-    """Trim found on the model in the fast range, ratio error of the transistors at that setting.
+    """Trim found on the model's fast-range blocks, and the ratio error at that setting in both ranges.
 
     Every block that the trim's all-ones conversion reads is simulated in this mismatch sample.
     """
     fast = parameters(corner, True, "fast", with_noise=False)
     setting = column.model_trim(fast)
-    if corner.fast:
-        error = column.ratio(fast, setting) - 1
-    else:
-        found = corner.run("ratio_setting.sp", "ratio_low_power", fast=False, params={"setting": setting},
-                           needed=["column_k0", "column_k16", "full_setting"])
-        keep = found["column_k0"] * found["full_setting"] / found["column_k16"]
-        error = (found["full_setting"] - keep) / CELLS - 1
-    return [f"trim = {setting}", f"err_pct = {100 * error:.4f}",
+    found = corner.run("ratio_setting.sp", "ratio_low_power", fast=False, params={"setting": setting},
+                       needed=["column_k0", "column_k16", "full_setting"])
+    keep = found["column_k0"] * found["full_setting"] / found["column_k16"]
+    low_power = (found["full_setting"] - keep) / CELLS - 1
+    return [f"trim = {setting}",
+            f"err_pct_fast = {100 * (column.ratio(fast, setting) - 1):.4f}",
+            f"err_pct_low_power = {100 * low_power:.4f}",
             f"model_level_32 = {column.level(fast, CELLS, setting):.4f}"]
+
+
+def conv_bench(corner):
+    lines, codes = transistor_conversions(corner)
+    try:
+        return lines + model_lines(corner, codes)
+    except ModelError:
+        # The transistor figures are printed for the log, but a block deck that fails voids the run.
+        print("\n".join(lines))
+        raise
+
+
+BENCHES = {"conv": conv_bench, "trim": trim_bench}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["model", "trim"])
+    parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args(argv)
     try:
-        corner = Corner()
-        lines = model_bench(corner) if arguments.bench == "model" else trim_bench(corner)
-    except (ModelError, OSError, ValueError) as error:
+        lines = BENCHES[arguments.bench](Corner())
+    except (ModelError, readout.ReadoutError, OSError, ValueError) as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1
-    for line in lines:
-        print(line)
+    print("\n".join(lines))
     return 0
 
 

@@ -7,7 +7,8 @@ import re
 
 from .column import ModelError, Parameters
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# A .meas line may end with the time at which it was taken (name = value at= time).
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s+at=\s*\S+)?\s*$")
 
 
 def figures(text, needed=()):

@@ -22,13 +22,13 @@ CHECKED_SUMS = (0, 1, 8, 15, 16)
 # INPUTS
 
 def parameter_sets(run):
-    """Model parameters of every corner and range that the model bench wrote."""
+    """Model parameters of every corner and range that the conv bench wrote."""
     sets = {}
-    for path in sorted(glob.glob(os.path.join(run, "model", "*", "params_*.json"))):
+    for path in sorted(glob.glob(os.path.join(run, "conv", "*", "params_*.json"))):
         p = load(path)
         sets[(p.corner, p.fast)] = p
     if not sets:
-        raise ModelError(f"no model parameters under {run}/model")
+        raise ModelError(f"no model parameters under {run}/conv")
     if (TYPICAL, True) not in sets:
         raise ModelError(f"no fast-range parameters at {TYPICAL}")
     return sets
@@ -156,7 +156,7 @@ def main(argv=None):
 
     lines = [f"Model records from {arguments.run}, {arguments.draws} draws a corner and range, seed {SEED}.",
              f"Ratio sigma {gain_sigma:.3f} % (gain bench samples), comparator sigma {comparator_sigma:.3f} mV "
-             "(strongarm bench samples), noise per corner from the model bench (.noise estimate).", "",
+             "(strongarm bench samples), noise per corner from the conv bench (.noise estimate).", "",
              "| Corner | Range | Parts with every code within 1 | Worst code error | Parts exact |",
              "|---|---|---|---|---|"]
     for (corner, fast), worst in sorted(errors.items()):

@@ -21,7 +21,9 @@ class Corner:
             self.name = environ["SIGNOFF_CORNER"]
             self.temp_c = float(environ["SIGNOFF_TEMP"])
             self.vdd = float(environ["SIGNOFF_VDD"])
-            self.fast = float(environ["SIGNOFF_FAST"]) > 0.5
+            # A row with no range of its own runs the bench once, with no fast parameter set.
+            fast = environ.get("SIGNOFF_FAST")
+            self.fast = None if fast is None else float(fast) > 0.5
         except KeyError as error:
             raise ModelError(f"{error.args[0]} is not set; run this under signoff") from None
         except ValueError as error:

@@ -20,6 +20,8 @@ RUN_PLOTS = ["bitline", "clamp_loop", "supply"]
 MODEL_PLOTS = ["transfer", "trim"]
 RANGES = {1: "fast", 0: "low power"}
 CORNER_COLOURS = ["black", "tab:blue", "tab:red", "tab:green", "tab:orange", "tab:purple", "tab:brown"]
+# Figures that the model prints, against the transistors or on its own trim
+MODEL_FIGURES = {"conv.code_diff", "conv.inl_count"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -74,7 +76,7 @@ def read_figures(path, name, required=True):
 
 
 def read_codes(path):
-    """{expected: code} from the code_<expected> = <code> lines of a post.log."""
+    """{expected: code} from the code_<expected> = <code> lines of the conv bench's log."""
     if not os.path.isfile(path):
         raise DatasheetError(f"no log {path}")
     codes = {}
@@ -225,7 +227,7 @@ def characteristics(config, entries, run):
             line["netlist"] = netlist_label({entry[6] for entry in found}, extracted_cells(run, bench))
             if bench == "flow":
                 line["netlist"] = "routed block"
-            elif bench in ("model", "trim"):
+            elif bench == "trim" or row["figure"] in MODEL_FIGURES:
                 line["netlist"] = "model, " + line["netlist"]
 
             if row.get("statistic") == "3sigma":
@@ -433,9 +435,10 @@ def plot_clamp_loop(plt, run, corners, path, footer):
 def supply_figures(run):
     currents = {}
     for key, folder in bench_runs(run, "conv").items():
-        values = read_figures(os.path.join(folder, "post.log"), "idd_ua")
+        log = command_log(folder)
+        values = read_figures(log, "idd_ua")
         if len(values) != 1:
-            raise DatasheetError(f"{folder}/post.log: {len(values)} idd_ua lines, expected 1")
+            raise DatasheetError(f"{log}: {len(values)} idd_ua lines, expected 1")
         currents[key] = values[0]
     return currents
 
@@ -515,7 +518,7 @@ def transistor_codes(run):
         return {}
     codes = {}
     for key, folder in bench_runs(run, "conv").items():
-        found = read_codes(os.path.join(folder, "post.log"))
+        found = read_codes(command_log(folder))
         codes[key] = sorted((expected // 2, code) for expected, code in found.items())
     return codes
 
@@ -548,9 +551,9 @@ def plot_transfer(plt, table, codes, corners, path, footer):
 
 
 def trim_steps(run):
-    """{(corner, fast): [ratio at trim 0 .. 15]} from the model bench."""
+    """{(corner, fast): [ratio at trim 0 .. 15]} from the model part of the conv bench."""
     steps = {}
-    for key, folder in bench_runs(run, "model").items():
+    for key, folder in bench_runs(run, "conv").items():
         log = command_log(folder)
         ratios = []
         for setting in range(16):

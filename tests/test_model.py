@@ -212,6 +212,13 @@ def test_figures_of_a_run():
         files.figures("keep = 1.0x\n", ["keep"])
 
 
+def test_measure_lines_with_their_time():
+    text = "vint_max_v          =  1.327344e+00 at=  4.641602e-06\nvint_min_v = 6.59e-01 at= 7.36e-06\n"
+    assert files.figures(text, ["vint_max_v", "vint_min_v"]) == {"vint_max_v": 1.327344, "vint_min_v": 0.659}
+    with pytest.raises(ModelError):
+        files.figures("vint_max_v = high at= 4e-06\n", ["vint_max_v"])
+
+
 # RECORDS
 
 def test_records_of_an_ideal_column_are_exact():

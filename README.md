@@ -158,13 +158,17 @@ temperature, and the mismatch residual after trim follows 1/T as gm/I does in we
 C6). The trim routine sweeps the trim from 0 on a modelled all-ones conversion and keeps the lowest setting
 that reads 32.
 
-- The model bench (`make model`) prints model.code_diff, the largest difference between the model's codes and
-  a whole-column transistor run of 0, 8 and 16 products at trim 7 (weights set as latch states), and
-  model.inl_count, the largest distance of 2k·g + b from the middle of code 2k's bin over all 17 sums at the
-  model's trim, found in the fast range of the same corner.
-- The trim bench finds the setting on the model in the fast range of each mismatch sample and prints
-  trim.err_pct, the transistor ratio error at that setting in the run's range (in the low-power range from
-  benches/ratio_setting.sp, which reads that setting alone).
+- The conv bench (`make model`) converts the sums 1, 16, 0, 15 and 8 on the whole column's transistors at
+  trim 7, prints their codes, conversion time and supply current, and then runs the block decks of the same
+  corner and range. It prints conv.code_diff, the largest difference between the model's codes and the
+  transistor codes of 0, 8 and 16 products, and conv.inl_count, the largest distance of 2k·g + b from the
+  middle of code 2k's bin over all 17 sums at the model's trim, found on the fast-range blocks of the same
+  corner (a low-power run simulates them too). Where no setting reads 32, it prints the INL at the end of
+  the sweep nearest full scale, which is more than half a count, with trim_found = 0, so the transistor rows
+  of that run are still judged.
+- The trim bench finds the setting on the model's fast-range blocks of each mismatch sample and prints
+  trim.err_pct_fast and trim.err_pct_low_power, the transistor ratio error at that setting in both ranges
+  (in the low-power range from benches/ratio_setting.sp, which reads that setting alone).
 - `make records` takes the records too long for CI from the block figures of the last sign-off run into
   build/model/: the code error over 1,000 mismatch draws at each corner in both ranges, the transfer and INL of
   all 17 sums, and the drift of the trimmed samples. Their last results are in doc/design_notes.md.
