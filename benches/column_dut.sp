@@ -15,3 +15,7 @@ cload5 code5 0 22f
 cloaddone done 0 22f
 
 .include $ROOT/benches/latch_zeros.sp
+
+* Direct Newton never converges on the whole column, so the operating point goes straight to
+* gmin stepping.
+.options noopiter

@@ -15,7 +15,8 @@ rref vth_source vth 200
 cref vth 0 100p
 
 * CLOCK, RESET AND RANGE
-vclk clk_source 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk / 2 - tedge} {tclk})
+* The clock starts at tclk_on, which each deck sets, and keeps its phase from there on.
+vclk clk_source 0 pulse(0 {vdd} {tclk_on} {tedge} {tedge} {tclk / 2 - tedge} {tclk})
 rclk clk_source clk 200
 vrst rst_source 0 pwl(0 0 10n 0 {10n + tedge} {vdd})
 rrst rst_source rst_n 1k

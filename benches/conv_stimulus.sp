@@ -10,6 +10,10 @@
 .param e3 = {e2 + 28 * tclk}
 .param e4 = {e3 + 58 * tclk}
 .param tstop = {e4 + 44 * tclk}
+* The clock is held low through the first write, which ends at 355 ns, and its first rising
+* edge is the first one after that (four clocks before the first start in the fast range, one
+* in the low-power range). The sequencer idles in reset until then.
+.param tclk_on = {fast > 0.5 ? 18 * tclk : 5 * tclk}
 
 * START
 vstart start_source 0 pwl(0 0
