@@ -59,6 +59,9 @@ cw_col_out col_out 0 20f
 
 .include $ROOT/benches/latch_ones.sp
 
+* Direct Newton never converges from the default start here, so the operating points go
+* straight to gmin stepping.
+.options noopiter
 .control
 set num_threads=1
 save v(vdd_core) v(xcore.bl)

@@ -59,6 +59,9 @@ cw_vbp vbp 0 30f
 cw_vcp vcp 0 20f
 cw_col_out col_out 0 20f
 
+* Direct Newton never converges from the default start here, so the operating points go
+* straight to gmin stepping.
+.options noopiter
 .control
 set num_threads=1
 save v(vdd_core) v(col_amp) v(col_cg) v(xcore.xcell0_q) v(xcore.xcell1_q) v(xcore.xcell2_q) v(xcore.xcell3_q) v(xcore.xcell4_q) v(xcore.xcell5_q) v(xcore.xcell6_q) v(xcore.xcell7_q) v(xcore.xcell8_q) v(xcore.xcell9_q) v(xcore.xcell10_q) v(xcore.xcell11_q) v(xcore.xcell12_q) v(xcore.xcell13_q) v(xcore.xcell14_q) v(xcore.xcell15_q)

@@ -3,6 +3,9 @@ gain: column-to-reference current ratio at 16 active cells, trim fixed at the ty
 .param rng = {fast}
 .csparam range_first = {fast}
 .include $ROOT/benches/ratio_fixture.sp
+* Direct Newton never converges from the default start here, so the operating points go
+* straight to gmin stepping.
+.options noopiter
 .control
 set num_threads=1
 save i(vcolumn) i(vreference)
