@@ -59,8 +59,8 @@ cw_col_out col_out 0 20f
 
 .include $ROOT/benches/latch_ones.sp
 
-* Direct Newton never converges from the default start here, so the operating points go
-* straight to gmin stepping.
+* Direct Newton fails at nearly every point here, so the operating points go straight to
+* gmin stepping.
 .options noopiter
 .control
 set num_threads=1
