@@ -121,16 +121,21 @@ The budget is what each bench may take for the whole to fit 200 with the standby
 | whole run | | 199 | 216.7 |
 
 The model and trim budgets assume two changes of the locked rows that the conv and trim benches would serve
-(doc/design_notes.md, Simulation time): the model's agreement read from the conv bench's own conversions of 0,
-8 and 16 products (about 30 CPU-minutes), and the trimmed ratio of both ranges read from one trim run a sample
+(doc/design_notes.md, Simulation time): the model's agreement read from the conv bench's own conversions of 0, 8
+and 16 products (about 30 CPU-minutes), and the trimmed ratio of both ranges read from one trim run a sample
 (about 13). With both the whole would take 165 to 174 CPU-minutes, under 200 but without the 40 kept for the
-standby and mode decks. The conv and pattern budgets hold about 12 CPU-minutes that no lever found so far
-takes off. Before this work CI took about 308 CPU-minutes (design review, D4), and the column's configuration
-alone 271.5 on a shared machine (run of 06ef602).
+standby and mode decks. The conv and pattern budgets hold about 12 CPU-minutes that no lever found so far takes
+off. A later clock start and operating points without direct Newton take about 2 of them off, and the operating
+points of the clamp loop, gain and bitline decks about 3.5 CPU-minutes of their own benches, both estimated from
+iteration and time-point counts (doc/design_notes.md, Operating points and clock start). Before this work CI
+took about 308 CPU-minutes (design review, D4), and the column's configuration alone 271.5 on a shared machine
+(run of 06ef602).
 
 The whole-column decks (conv, pattern and the model's transistor run) take about 130 of the 217 CPU-minutes.
-Most of a whole-column run goes into the synthesised sequencer's transistors, which switch at every clock
-edge, and about 18 s of each run into parsing its 86 kit cells.
+About half of a whole-column run's transient goes into the synthesised sequencer's 935 transistors, which
+switch at every clock edge and whose clock edges set most of the time points. Parsing its 86 kit cells takes
+about 3 s of each run, and the operating point 7 to 17 s (doc/design_notes.md, Where a whole-column run
+spends its time).
 
 ## Model
 

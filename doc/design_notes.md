@@ -863,9 +863,8 @@ kept for the standby and mode decks:
 - gain_error_trimmed read in both ranges from one trim run a sample. Each of the 40 runs simulates the
   fast-range block decks of its sample, and the runs of the two ranges repeat them, about 13 CPU-minutes.
 
-Smaller levers not yet taken: `noopiter` in the bitline, clamp loop, gain and drift decks (a tenth off the
-bitline deck with the same figures at tt_27C_1v80 fast, the only one tried), and a clock that starts after the
-first write in the conv and pattern decks (about 3 minutes, estimated from their time points).
+Two smaller levers were measured afterwards, `noopiter` in the block decks and the whole column and a clock
+that starts after the first write (Operating points and clock start, below).
 
 Values before and after the levers, with the circuits unchanged: `signoff run signoff/cim_column.toml` on a
 copy of 06ef602 with the new benches and model/bench.py (the comparator searches then at 0.5 ns), against the
@@ -884,6 +883,113 @@ Every code, conversion time and current of the conv bench read the same at every
 0.064 %. The searches now run at 0.1 ns, and read the lag, offset and 3 mV check of the earlier comparator as
 the 50 ps search did at tt_27C_1v80, ss_n40C_1v62 and fs_125C_1v62 fast and fs_125C_1v62 low power (to four
 digits, `signoff sim` runs of the strongarm deck).
+
+#### Operating points and clock start
+
+Three more levers, which move no figure beyond the digits in the table below. Each bench was run with
+`signoff sim signoff/cim_column.toml BENCH --corner CORNER --at fast=F` before, on 857b05b, and after, on the
+decks of the commit that took the lever (3fc8cb6 for the conv and pattern decks, 632e413 for the block
+decks), with the drawn core extracted and every other block from its schematic. A run is named by its bench,
+its state and its range: conv_base_f1 is the conversion bench before the levers in the fast range (f0 is the
+low-power range), conv_after_f1 has the clock start alone, and conv_clockop_f1 the clock start and the
+whole-column `noopiter`.
+
+- **Operating points of the block decks.** Direct Newton fails at nearly every operating point of the bitline,
+  clamp loop and gain decks, and ngspice then starts over with gmin stepping. `.options noopiter` now sends
+  them straight to gmin stepping, as the ratio decks already did. The clamp loop deck, which runs only
+  operating points and small-signal sweeps, gains most. The bitline deck saves 17 % of its iterations in the
+  fast range and 4 % in the low-power range, where direct Newton converges at 2 of its 16 points (Failures
+  met). Where a figure moved at all, it moved in its sixth digit, well inside the operating point's own
+  tolerance. The drift deck keeps direct Newton, which converges at one of its four points, because its runs
+  took no less CPU and its gain_pct moved in the fourth digit.
+- **Operating point of the whole column.** Direct Newton never converges on the whole column either, and its
+  100 failed iterations cost 7 to 15 s a run. benches/column_dut.sp, which only the conv and pattern decks
+  include, now sets `noopiter`. The operating point is the same to twelve digits in all 5,507 vectors at
+  t = 0 in both ranges, and the conv deck's waveform file at tt_27C_1v80 fast is the same byte for byte.
+- **Clock start.** The clock ran from t = 0 through the first write (30 to 355 ns), 22 idle clocks in the fast
+  range and 6 in the low-power range. It now starts with the first rising edge after the write, at 18 clocks
+  (360 ns) in the fast range and 5 clocks (400 ns) in the low-power range. This leaves four clock edges before
+  the first start in the fast range and one in the low-power range, with the same 0.2 ns edges through the
+  same 200 Ohm. The sequencer holds its reset state until then, and the first start is sampled as before. The
+  energy deck includes the same clock and stimulus, and its window from the second start to done does not
+  move. The idle clocks were cheap, about 7 time points each, so the lever takes off about 1 % of the points.
+
+The machine was shared with three other sign-off workers during these runs, and one simulation does not take
+the same CPU time twice on it. conv_after_f1 and conv_clockop_f1 wrote the same waveform file byte for
+byte, and their transients took 610 s and 526 s. The table gives the CPU time of every run as `/usr/bin/time`
+printed it around `signoff sim`, but a lever is judged from the Newton iterations, time points and
+operating-point time that ngspice reports (`rusage all` added to a scratch copy of the deck), which do not
+depend on the load.
+
+| Lever | Bench, corner and range | CPU before (s) | CPU after (s) | Counts before and after | Largest change of a figure |
+|---|---|---|---|---|---|
+| `noopiter` | bitline, tt_27C_1v80 fast | 80.5 | 84.6 | 7,968 and 6,592 iterations in copies with 10 ns transients | none |
+| `noopiter` | bitline, tt_27C_1v80 low power | 106.9 | 94.1 | 10,218 and 9,824 iterations, the same copies | none |
+| `noopiter` | bitline, other four corners, fast | 294.4 | 273.6 | | dvbl_mv 0.296734 and 0.296733 mV at ff_125C_1v98 |
+| `noopiter` | clamp_loop, tt_27C_1v80 fast | 67.1 | 43.2 | | none (69 figures) |
+| `noopiter` | clamp_loop, tt_27C_1v80 low power | 86.1 | 62.5 | | none |
+| `noopiter` | clamp_loop, other four corners, fast | 280.5 | 197.8 | | none |
+| `noopiter` | gain, tt_27C_1v80 fast, no samples | 24.5 | 20.6 | | range_shift_pct 0.0137435 and 0.0137436 % |
+| `noopiter` | gain, tt_27C_1v80 low power, no samples | 25.6 | 17.1 | | the same |
+| `noopiter` | gain, other four corners, fast, no samples | 76.8 | 69.2 | | err_pct -0.118146 and -0.118142 % at ss_n40C_1v62 |
+| `noopiter` | gain, tt_27C_1v80 fast, two mismatch samples | 46.1 | 40.3 | | none |
+| `noopiter`, dropped | drift, tt_27C_1v80 in both ranges and the other four corners fast | 100.6 | 101.4 | | gain_pct 0.19433 and 0.194157 % at tt_27C_1v80 low power |
+| Clock start | conversion, tt_27C_1v80 fast (conv_base_f1, conv_after_f1) | 663.5 | 636.5 | 11,668 and 11,535 points, 60,079 and 59,645 transient iterations | idd_ua 72.791 and 72.815 (0.033 %), vint_min_v 0.65996 and 0.66005 V |
+| Whole-column `noopiter` | conversion, tt_27C_1v80 fast (conv_after_f1, conv_clockop_f1) | 636.5 | 542.2 | operating point 359 and 258 iterations, 14.2 and 6.7 s | none, same waveform file |
+| Both | conversion, tt_27C_1v80 low power (conv_base_f0, conv_clockop_f0) | 709.9 | 589.8 | 12,268 and 12,103 points, operating point 31.9 and 17.2 s | idd_ua 20.428 and 20.432 (0.020 %) |
+| Both | pattern, tt_27C_1v80 fast (pattern_base_f1, pattern_clockop_f1) | 790.1 | 635.1 | 13,269 and 13,198 points | none |
+
+The codes and conversion times read the same in every run. vint_min_v is a .meas of the conv deck that no row
+reads. The operating points alone, from scratch copies of the conv deck that stop at 0.2 ns: 21.7 s and 11.5
+s in the fast range, 16.9 s and 12.4 s in the low-power range.
+
+From the counts, the whole-column levers take about 14 s off each conv and pattern run here, 5 to 15 s for
+the operating point and about 1 % of the transient for the clock. CI's conv runs took 357 s on average against
+540 to 710 s here, so that is about 8 s a run there, or 2 CPU-minutes over the 16 conv and pattern runs. The block decks' `noopiter` takes about 30 % off the clamp loop deck, 16 % off
+the gain deck and 6 % off the bitline deck here, about 3.5 CPU-minutes of CI's 7.3, 6.5 and 6.4 for the three.
+
+Not taken: the idle tail after the last conversion is 4 clocks in the conv deck (code 16 in a 44-clock slot)
+and 7 in the pattern deck, at about 7 points a clock under 0.3 % of either run.
+
+#### Where a whole-column run spends its time
+
+The conv deck at tt_27C_1v80 in the fast range, on the decks of 3fc8cb6 (conv_clockop_f1, drawn core
+extracted), took
+538 s in ngspice: 4.7 s to parse and expand the netlist, 6.7 s for the operating point and 526 s for the
+transient. The transient has 11,535 accepted and 1,297 rejected time points and 59,645 Newton iterations,
+41 ms a time point and 8.8 ms an iteration. Of it, 407 s is device evaluation, 66 s the KLU factor and
+solve, 15 s the truncation error and 38 s the rest.
+
+The transistor counts come from the netlist that signoff wrote into the run folder (run.sp and cells.spice).
+Device evaluation costs the same per transistor in the whole column (4.34 us a transistor and iteration) as in
+the sequencer alone (4.24 us), so each group's share of it is its count times 4.34 us times the deck's 59,645
+iterations.
+
+| Group | MOS | CPU of the transient (s) | Share |
+|---|---|---|---|
+| Sequencer, 86 kit cells of build/sequencer.sp | 935 | 242 | 46 % |
+| Cascode mirror, circuits/cascode_mirror.sp | 231 | 60 | 11 % |
+| Column core, extracted (with 1,145 extracted capacitors) | 217 | 56 | 11 % |
+| Integrator, comparator, replica bias and write driver | 188 | 49 | 9 % |
+| Matrix factor and solve, truncation error, the rest | | 119 | 23 % |
+| Whole column | 1,571 | 526 | 100 % |
+
+The sequencer alone, a scratch copy of benches/sequencer_tran.sp with the conv deck's clock, start pulses and
+stop time and a comparator input that gives the same five codes, took 256 s for its transient at 9,796
+accepted points and 51,047 iterations (seq_after). Scaled to the whole column's iterations that is 299 s, 57 %
+of the transient with its own matrix. The sequencer alone needs 85 % of the whole column's time points, so its
+clock edges set most of them. With the clock from t = 0 (seq_base) it took 289 s at 10,280 points, so the clock
+start takes 5 % of the points off the sequencer but only 1 % off the whole column, where the write pulses and the analog nodes set the step during the write
+anyway. No transient bench of the mirror alone exists (benches/mirror.sp runs operating points), so its share
+is the estimate from its count.
+
+Parsing and expanding the netlist took 7.0 s in a scratch copy of the run's netlist that stops after parsing,
+and 3.7 s with the sequencer's instance taken out, so the 86 kit cells cost 3.3 s a run. The 18 s noted
+earlier for them matches the operating point's time in the fast range before `noopiter` (18.3 s in
+conv_base_f1), not the parse. The bitline and clamp loop decks parse again for each of their 16 and 17 points
+(`alterparam` and `reset`). A scratch copy of the bitline deck with 10 ns transients in place of 1 us took 52
+to 56 s in the fast range against 80 s for the whole run, so its parses and operating points, not its
+transients, take most of that deck's time.
 
 ### Failures met
 
@@ -909,6 +1015,21 @@ digits, `signoff sim` runs of the strongarm deck).
 - **Cells of a new synthesis.** Each change of the RTL gave a netlist with other kit cells (or2_0, xor2_1 and
   o32ai_1 among them), which the column configuration and the model bench's cell list must name. Both lists
   were brought up to date from build/sequencer_stat.txt.
+- **Scratch runs without signoff's ngspice settings.** A copy of the conv deck's netlist that stops after
+  parsing took 76 s to expand in a plain ngspice run, 61 s of it for the sequencer, which looked like the
+  largest lever of all. signoff runs ngspice with its own .spiceinit (SPICE_USERINIT_DIR in the run folder),
+  which sets `ngbehavior=hsa`, and with it the same copy expands in 7.0 s. The scratch runs here use that
+  .spiceinit.
+- **CPU of whole runs on a shared machine.** The conv deck's transient took 610 s and 526 s in two runs half an
+  hour apart that wrote the same waveform file, and the pattern run after the levers read 20 % under the run
+  before them for 0.5 % fewer time points. Levers of a few per cent are judged from the iterations, time
+  points and operating-point time that ngspice reports.
+- **Direct Newton that converges.** In the low-power range the bitline deck's direct Newton converges at 2 of
+  its 16 points (186 and 199 iterations), and gmin stepping then takes 634 at each. The other 14 points save
+  1,277 between them, so the deck still saves 394 of 10,218 iterations in a copy with 10 ns transients.
+- **`noopiter` in the drift deck.** Direct Newton converges at one of the drift deck's four points (3 gmin
+  starts against 4 with `noopiter`), so the option saved nothing there, and gain_pct read 0.194157 % in place
+  of 0.19433 % at tt_27C_1v80 in the low-power range. The deck is left as it was.
 - **A short timing comparison.** Timing the first 86 clocks of the old and new conv decks compared an idle
   stretch with a full-scale conversion, because the slots moved, and suggested a slower circuit. Only whole
   runs compare.
