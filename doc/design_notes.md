@@ -899,11 +899,11 @@ whole-column `noopiter`.
   them straight to gmin stepping, as the ratio decks already did. The clamp loop deck, which runs only
   operating points and small-signal sweeps, gains most. The bitline deck saves 17 % of its iterations in the
   fast range and 4 % in the low-power range, where direct Newton converges at 2 of its 16 points (Failures
-  met). Where a figure moved at all, it moved in its sixth digit, well inside the operating point's own
-  tolerance. The drift deck keeps direct Newton, which converges at one of its four points, because its runs
+  met). Where a figure moved at all, it moved by 4e-6 percentage points at most (the gain deck at
+  ss_n40C_1v62), well inside the operating point's own tolerance. The drift deck keeps direct Newton, which converges at one of its four points, because its runs
   took no less CPU and its gain_pct moved in the fourth digit.
 - **Operating point of the whole column.** Direct Newton never converges on the whole column either, and its
-  100 failed iterations cost 7 to 15 s a run. benches/column_dut.sp, which only the conv and pattern decks
+  100 failed iterations cost 5 to 15 s a run. benches/column_dut.sp, which only the conv and pattern decks
   include, now sets `noopiter`. The operating point is the same to twelve digits in all 5,507 vectors at
   t = 0 in both ranges, and the conv deck's waveform file at tt_27C_1v80 fast is the same byte for byte.
 - **Clock start.** The clock ran from t = 0 through the first write (30 to 355 ns), 22 idle clocks in the fast
@@ -914,8 +914,8 @@ whole-column `noopiter`.
   energy deck includes the same clock and stimulus, and its window from the second start to done does not
   move. The idle clocks were cheap, about 7 time points each, so the lever takes off about 1 % of the points.
 
-The machine was shared with three other sign-off workers during these runs, and one simulation does not take
-the same CPU time twice on it. conv_after_f1 and conv_clockop_f1 wrote the same waveform file byte for
+The machine ran other simulations alongside these runs, at a load of about 8 on its 8 cores, and one
+simulation does not take the same CPU time twice on it. conv_after_f1 and conv_clockop_f1 wrote the same waveform file byte for
 byte, and their transients took 610 s and 526 s. The table gives the CPU time of every run as `/usr/bin/time`
 printed it around `signoff sim`, but a lever is judged from the Newton iterations, time points and
 operating-point time that ngspice reports (`rusage all` added to a scratch copy of the deck), which do not
@@ -931,7 +931,7 @@ depend on the load.
 | `noopiter` | clamp_loop, other four corners, fast | 280.5 | 197.8 | | none |
 | `noopiter` | gain, tt_27C_1v80 fast, no samples | 24.5 | 20.6 | | range_shift_pct 0.0137435 and 0.0137436 % |
 | `noopiter` | gain, tt_27C_1v80 low power, no samples | 25.6 | 17.1 | | the same |
-| `noopiter` | gain, other four corners, fast, no samples | 76.8 | 69.2 | | err_pct -0.118146 and -0.118142 % at ss_n40C_1v62 |
+| `noopiter` | gain, other four corners, fast, no samples | 76.8 | 69.2 | | err_pct -0.118146 and -0.118142 %, range_shift_pct -0.0859522 and -0.0859561 % at ss_n40C_1v62 |
 | `noopiter` | gain, tt_27C_1v80 fast, two mismatch samples | 46.1 | 40.3 | | none |
 | `noopiter`, dropped | drift, tt_27C_1v80 in both ranges and the other four corners fast | 100.6 | 101.4 | | gain_pct 0.19433 and 0.194157 % at tt_27C_1v80 low power |
 | Clock start | conversion, tt_27C_1v80 fast (conv_base_f1, conv_after_f1) | 663.5 | 636.5 | 11,668 and 11,535 points, 60,079 and 59,645 transient iterations | idd_ua 72.791 and 72.815 (0.033 %), vint_min_v 0.65996 and 0.66005 V |
