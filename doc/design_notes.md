@@ -926,6 +926,7 @@ depend on the load.
 | `noopiter` | bitline, tt_27C_1v80 fast | 80.5 | 84.6 | 7,968 and 6,592 iterations in copies with 10 ns transients | none |
 | `noopiter` | bitline, tt_27C_1v80 low power | 106.9 | 94.1 | 10,218 and 9,824 iterations, the same copies | none |
 | `noopiter` | bitline, other four corners, fast | 294.4 | 273.6 | | dvbl_mv 0.296734 and 0.296733 mV at ff_125C_1v98 |
+| `noopiter` | core_bitline of signoff/column_core.toml, tt_27C_1v80 fast | 71.2 | 84.4 | | none |
 | `noopiter` | clamp_loop, tt_27C_1v80 fast | 67.1 | 43.2 | | none (69 figures) |
 | `noopiter` | clamp_loop, tt_27C_1v80 low power | 86.1 | 62.5 | | none |
 | `noopiter` | clamp_loop, other four corners, fast | 280.5 | 197.8 | | none |
@@ -935,12 +936,14 @@ depend on the load.
 | `noopiter` | gain, tt_27C_1v80 fast, two mismatch samples | 46.1 | 40.3 | | none |
 | `noopiter`, dropped | drift, tt_27C_1v80 in both ranges and the other four corners fast | 100.6 | 101.4 | | gain_pct 0.19433 and 0.194157 % at tt_27C_1v80 low power |
 | Clock start | conversion, tt_27C_1v80 fast (conv_base_f1, conv_after_f1) | 663.5 | 636.5 | 11,668 and 11,535 points, 60,079 and 59,645 transient iterations | idd_ua 72.791 and 72.815 (0.033 %), vint_min_v 0.65996 and 0.66005 V |
+| Clock start | energy, tt_27C_1v80 fast (energy_base_f1, energy_after_f1) | 649.4 | 698.1 | | energy_pj 146.82 and 146.87 pJ (0.034 %), energy_seq_pj 26.751 and 26.835 pJ (0.31 %) |
 | Whole-column `noopiter` | conversion, tt_27C_1v80 fast (conv_after_f1, conv_clockop_f1) | 636.5 | 542.2 | operating point 359 and 258 iterations, 14.2 and 6.7 s | none, same waveform file |
 | Both | conversion, tt_27C_1v80 low power (conv_base_f0, conv_clockop_f0) | 709.9 | 589.8 | 12,268 and 12,103 points, operating point 31.9 and 17.2 s | idd_ua 20.428 and 20.432 (0.020 %) |
 | Both | pattern, tt_27C_1v80 fast (pattern_base_f1, pattern_clockop_f1) | 790.1 | 635.1 | 13,269 and 13,198 points | none |
 
-The codes and conversion times read the same in every run. vint_min_v is a .meas of the conv deck that no row
-reads. The operating points alone, from scratch copies of the conv deck that stop at 0.2 ns: 21.7 s and 11.5
+The codes and conversion times read the same in every run. vint_min_v is a .meas of the conv deck, and the
+energy deck (which does not include benches/column_dut.sp) is read by no row. Its split moved most in the
+sequencer, whose current is a train of spikes at the clock edges, so its integral follows the time points. The operating points alone, from scratch copies of the conv deck that stop at 0.2 ns: 21.7 s and 11.5
 s in the fast range, 16.9 s and 12.4 s in the low-power range.
 
 From the counts, the whole-column levers take about 14 s off each conv and pattern run here, 5 to 15 s for
