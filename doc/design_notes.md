@@ -943,7 +943,8 @@ depend on the load.
 
 The codes and conversion times read the same in every run. vint_min_v is a .meas of the conv deck, and the
 energy deck (which does not include benches/column_dut.sp) is read by no row. Its split moved most in the
-sequencer, whose current is a train of spikes at the clock edges, so its integral follows the time points. The operating points alone, from scratch copies of the conv deck that stop at 0.2 ns: 21.7 s and 11.5
+sequencer, most likely because its current is a train of spikes at the clock edges whose integral depends on
+where the time points fall. The operating points alone, from scratch copies of the conv deck that stop at 0.2 ns: 21.7 s and 11.5
 s in the fast range, 16.9 s and 12.4 s in the low-power range.
 
 From the counts, the whole-column levers take about 14 s off each conv and pattern run here, 5 to 15 s for
