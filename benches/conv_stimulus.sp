@@ -12,7 +12,9 @@
 .param tstop = {e4 + 44 * tclk}
 * The clock is held low through the first write, which ends at 355 ns, and its first rising
 * edge is the first one after that (four clocks before the first start in the fast range, one
-* in the low-power range). The sequencer holds its reset state until then.
+* in the low-power range). The sequencer holds its reset state until then. A sequencer that
+* releases its reset through a synchroniser needs more edges before the first start, and the
+* readout then fails the run, so move tclk_on earlier with it.
 .param tclk_on = {fast > 0.5 ? 18 * tclk : 5 * tclk}
 
 * START

@@ -909,10 +909,12 @@ whole-column `noopiter`.
 - **Clock start.** The clock ran from t = 0 through the first write (30 to 355 ns), 22 idle clocks in the fast
   range and 6 in the low-power range. It now starts with the first rising edge after the write, at 18 clocks
   (360 ns) in the fast range and 5 clocks (400 ns) in the low-power range. This leaves four clock edges before
-  the first start in the fast range and one in the low-power range, with the same 0.2 ns edges through the
-  same 200 Ohm. The sequencer holds its reset state until then, and the first start is sampled as before. The
-  energy deck includes the same clock and stimulus, and its window from the second start to done does not
-  move. The idle clocks were cheap, about 7 time points each, so the lever takes off about 1 % of the points.
+  the first start in the fast range and one in the low-power range, with the same 0.2 ns edges through the same
+  200 Ohm. The sequencer holds its reset state until then, and the first start is sampled as before. A reset
+  released through a synchroniser would need more edges before the first start than the low-power range now has,
+  and the readout would then fail the run for a start that no done follows. The energy deck includes the same clock and
+  stimulus, and its window from the second start to done does not move. The idle clocks were cheap, about 7 time
+  points each, so the lever takes off about 1 % of the points.
 
 The machine ran other simulations alongside these runs, at a load of about 8 on its 8 cores, and one
 simulation does not take the same CPU time twice on it. conv_after_f1 and conv_clockop_f1 wrote the same waveform file byte for
