@@ -912,9 +912,9 @@ whole-column `noopiter`.
   the first start in the fast range and one in the low-power range, with the same 0.2 ns edges through the same
   200 Ohm. The sequencer holds its reset state until then, and the first start is sampled as before. A reset
   released through a synchroniser would need more edges before the first start than the low-power range now has,
-  and the readout would then fail the run for a start that no done follows. The energy deck includes the same clock and
-  stimulus, and its window from the second start to done does not move. The idle clocks were cheap, about 7 time
-  points each, so the lever takes off about 1 % of the points.
+  and the readout would then fail the run for a start that no done follows. The energy deck includes the same
+  clock and stimulus, and its window from the second start to done does not move. The idle clocks were cheap,
+  about 7 time points each, so the lever takes off about 1 % of the points.
 
 The machine ran other simulations alongside these runs, at a load of about 8 on its 8 cores, and one
 simulation does not take the same CPU time twice on it. conv_after_f1 and conv_clockop_f1 wrote the same waveform file byte for
