@@ -886,26 +886,25 @@ digits, `signoff sim` runs of the strongarm deck).
 
 #### Operating points and clock start
 
-Three more levers, which move no figure beyond the digits in the table below. Each bench was run with
-`signoff sim signoff/cim_column.toml BENCH --corner CORNER --at fast=F` before, on 857b05b, and after, on the
-decks of the commit that took the lever (3fc8cb6 for the conv and pattern decks, 632e413 for the block
-decks), with the drawn core extracted and every other block from its schematic. A run is named by its bench,
-its state and its range: conv_base_f1 is the conversion bench before the levers in the fast range (f0 is the
-low-power range), conv_after_f1 has the clock start alone, and conv_clockop_f1 the clock start and the
-whole-column `noopiter`.
+Three more levers, which move no figure beyond the digits in the table below. Each bench was run with `signoff
+sim signoff/cim_column.toml BENCH --corner CORNER --at fast=F` before, on 857b05b, and after, on the decks of
+the commit that took the lever (3fc8cb6 for the conv and pattern decks, 632e413 for the block decks), with the
+drawn core extracted and every other block from its schematic. A run is named by its bench, its state and its
+range: conv_base_f1 is the conversion bench before the levers in the fast range (f0 is the low-power range),
+conv_after_f1 has the clock start alone, and conv_clockop_f1 the clock start and the whole-column `noopiter`.
 
 - **Operating points of the block decks.** Direct Newton fails at nearly every operating point of the bitline,
-  clamp loop and gain decks, and ngspice then starts over with gmin stepping. `.options noopiter` now sends
-  them straight to gmin stepping, as the ratio decks already did. The clamp loop deck, which runs only
-  operating points and small-signal sweeps, gains most. The bitline deck saves 17 % of its iterations in the
-  fast range and 4 % in the low-power range, where direct Newton converges at 2 of its 16 points (Failures
-  met). Where a figure moved at all, it moved by 4e-6 percentage points at most (the gain deck at
-  ss_n40C_1v62), well inside the operating point's own tolerance. The drift deck keeps direct Newton, which converges at one of its four points, because its runs
-  took no less CPU and its gain_pct moved in the fourth digit.
-- **Operating point of the whole column.** Direct Newton never converges on the whole column either, and its
-  100 failed iterations cost 5 to 15 s a run. benches/column_dut.sp, which only the conv and pattern decks
-  include, now sets `noopiter`. The operating point is the same to twelve digits in all 5,507 vectors at
-  t = 0 in both ranges, and the conv deck's waveform file at tt_27C_1v80 fast is the same byte for byte.
+  clamp loop and gain decks, and ngspice then starts over with gmin stepping. `.options noopiter` now sends them
+  straight to gmin stepping, as the ratio decks already did. The clamp loop deck, which runs only operating
+  points and small-signal sweeps, gains most. The bitline deck saves 17 % of its iterations in the fast range
+  and 4 % in the low-power range, where direct Newton converges at 2 of its 16 points (Failures met). Where a
+  figure moved at all, it moved by 4e-6 percentage points at most (the gain deck at ss_n40C_1v62), well inside
+  the operating point's own tolerance. The drift deck keeps direct Newton, which converges at one of its four
+  points, because its runs took no less CPU and its gain_pct moved in the fourth digit.
+- **Operating point of the whole column.** Direct Newton never converges on the whole column either, and its 100
+  failed iterations cost 5 to 15 s a run. benches/column_dut.sp, which only the conv and pattern decks include,
+  now sets `noopiter`. The operating point is the same to twelve digits in all 5,507 vectors at t = 0 in both
+  ranges, and the conv deck's waveform file at tt_27C_1v80 fast is the same byte for byte.
 - **Clock start.** The clock ran from t = 0 through the first write (30 to 355 ns), 22 idle clocks in the fast
   range and 6 in the low-power range. It now starts with the first rising edge after the write, at 18 clocks
   (360 ns) in the fast range and 5 clocks (400 ns) in the low-power range. This leaves four clock edges before
@@ -916,11 +915,11 @@ whole-column `noopiter`.
   clock and stimulus, and its window from the second start to done does not move. The idle clocks were cheap,
   about 7 time points each, so the lever takes off about 1 % of the points.
 
-The machine ran other simulations alongside these runs, at a load of about 8 on its 8 cores, and one
-simulation does not take the same CPU time twice on it. conv_after_f1 and conv_clockop_f1 wrote the same waveform file byte for
-byte, and their transients took 610 s and 526 s. The table gives the CPU time of every run as `/usr/bin/time`
-printed it around `signoff sim`, but a lever is judged from the Newton iterations, time points and
-operating-point time that ngspice reports (`rusage all` added to a scratch copy of the deck), which do not
+The machine ran other simulations alongside these runs, at a load of about 8 on its 8 cores, and one simulation
+does not take the same CPU time twice on it. conv_after_f1 and conv_clockop_f1 wrote the same waveform file byte
+for byte, and their transients took 610 s and 526 s. The table gives the CPU time of every run as
+`/usr/bin/time` printed it around `signoff sim`, but a lever is judged from the Newton iterations, time points
+and operating-point time that ngspice reports (`rusage all` added to a scratch copy of the deck), which do not
 depend on the load.
 
 | Lever | Bench, corner and range | CPU before (s) | CPU after (s) | Counts before and after | Largest change of a figure |
@@ -946,25 +945,25 @@ depend on the load.
 The codes and conversion times read the same in every run. vint_min_v is a .meas of the conv deck, and the
 energy deck (which does not include benches/column_dut.sp) is read by no row. Its split moved most in the
 sequencer, most likely because its current is a train of spikes at the clock edges whose integral depends on
-where the time points fall. The operating points alone, from scratch copies of the conv deck that stop at 0.2 ns: 21.7 s and 11.5
-s in the fast range, 16.9 s and 12.4 s in the low-power range.
+where the time points fall. The operating points alone, from scratch copies of the conv deck that stop at 0.2
+ns: 21.7 s and 11.5 s in the fast range, 16.9 s and 12.4 s in the low-power range.
 
-From the counts, the whole-column levers take about 14 s off each conv and pattern run here, 5 to 15 s for
-the operating point and about 1 % of the transient for the clock. CI's conv runs took 357 s on average against
-540 to 710 s here, so that is about 8 s a run there, or 2 CPU-minutes over the 16 conv and pattern runs. The block decks' `noopiter` takes about 30 % off the clamp loop deck, 16 % off
-the gain deck and 6 % off the bitline deck here, about 3.5 CPU-minutes of CI's 7.3, 6.5 and 6.4 for the three.
+From the counts, the whole-column levers take about 14 s off each conv and pattern run here, 5 to 15 s for the
+operating point and about 1 % of the transient for the clock. CI's conv runs took 357 s on average against 540
+to 710 s here, so that is about 8 s a run there, or 2 CPU-minutes over the 16 conv and pattern runs. The block
+decks' `noopiter` takes about 30 % off the clamp loop deck, 16 % off the gain deck and 6 % off the bitline deck
+here, about 3.5 CPU-minutes of CI's 7.3, 6.5 and 6.4 for the three.
 
-Not taken: the idle tail after the last conversion is 4 clocks in the conv deck (code 16 in a 44-clock slot)
-and 7 in the pattern deck, at about 7 points a clock under 0.3 % of either run.
+Not taken: the idle tail after the last conversion is 4 clocks in the conv deck (code 16 in a 44-clock slot) and
+7 in the pattern deck, at about 7 points a clock under 0.3 % of either run.
 
 #### Where a whole-column run spends its time
 
-The conv deck at tt_27C_1v80 in the fast range, on the decks of 3fc8cb6 (conv_clockop_f1, drawn core
-extracted), took
-538 s in ngspice: 4.7 s to parse and expand the netlist, 6.7 s for the operating point and 526 s for the
-transient. The transient has 11,535 accepted and 1,297 rejected time points and 59,645 Newton iterations,
-41 ms a time point and 8.8 ms an iteration. Of it, 407 s is device evaluation, 66 s the KLU factor and
-solve, 15 s the truncation error and 38 s the rest.
+The conv deck at tt_27C_1v80 in the fast range, on the decks of 3fc8cb6 (conv_clockop_f1, drawn core extracted),
+took 538 s in ngspice: 4.7 s to parse and expand the netlist, 6.7 s for the operating point and 526 s for the
+transient. The transient has 11,535 accepted and 1,297 rejected time points and 59,645 Newton iterations, 41 ms
+a time point and 8.8 ms an iteration. Of it, 407 s is device evaluation, 66 s the KLU factor and solve, 15 s the
+truncation error and 38 s the rest.
 
 The transistor counts come from the netlist that signoff wrote into the run folder (run.sp and cells.spice).
 Device evaluation costs the same per transistor in the whole column (4.34 us a transistor and iteration) as in
@@ -981,21 +980,21 @@ iterations.
 | Whole column | 1,571 | 526 | 100 % |
 
 The sequencer alone, a scratch copy of benches/sequencer_tran.sp with the conv deck's clock, start pulses and
-stop time and a comparator input that gives the same five codes, took 256 s for its transient at 9,796
-accepted points and 51,047 iterations (seq_after). Scaled to the whole column's iterations that is 299 s, 57 %
-of the transient with its own matrix. The sequencer alone needs 85 % of the whole column's time points, so its
-clock edges set most of them. With the clock from t = 0 (seq_base) it took 289 s at 10,280 points, so the clock
-start takes 5 % of the points off the sequencer but only 1 % off the whole column, where the write pulses and the analog nodes set the step during the write
-anyway. No transient bench of the mirror alone exists (benches/mirror.sp runs operating points), so its share
-is the estimate from its count.
+stop time and a comparator input that gives the same five codes, took 256 s for its transient at 9,796 accepted
+points and 51,047 iterations (seq_after). Scaled to the whole column's iterations that is 299 s, 57 % of the
+transient with its own matrix. The sequencer alone needs 85 % of the whole column's time points, so its clock
+edges set most of them. With the clock from t = 0 (seq_base) it took 289 s at 10,280 points, so the clock start
+takes 5 % of the points off the sequencer but only 1 % off the whole column, where the write pulses and the
+analog nodes set the step during the write anyway. No transient bench of the mirror alone exists
+(benches/mirror.sp runs operating points), so its share is the estimate from its count.
 
 Parsing and expanding the netlist took 7.0 s in a scratch copy of the run's netlist that stops after parsing,
-and 3.7 s with the sequencer's instance taken out, so the 86 kit cells cost 3.3 s a run. The 18 s noted
-earlier for them matches the operating point's time in the fast range before `noopiter` (18.3 s in
-conv_base_f1), not the parse. The bitline and clamp loop decks parse again for each of their 16 and 17 points
-(`alterparam` and `reset`). A scratch copy of the bitline deck with 10 ns transients in place of 1 us took 52
-to 56 s in the fast range against 80 s for the whole run, so its parses and operating points, not its
-transients, take most of that deck's time.
+and 3.7 s with the sequencer's instance taken out, so the 86 kit cells cost 3.3 s a run. The 18 s noted earlier
+for them matches the operating point's time in the fast range before `noopiter` (18.3 s in conv_base_f1), not
+the parse. The bitline and clamp loop decks parse again for each of their 16 and 17 points (`alterparam` and
+`reset`). A scratch copy of the bitline deck with 10 ns transients in place of 1 us took 52 to 56 s in the fast
+range against 80 s for the whole run, so its parses and operating points, not its transients, take most of that
+deck's time.
 
 ### Failures met
 
