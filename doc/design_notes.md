@@ -942,8 +942,8 @@ depend on the load.
 | Both | conversion, tt_27C_1v80 low power (conv_base_f0, conv_clockop_f0) | 709.9 | 589.8 | 12,268 and 12,103 points, operating point 31.9 and 17.2 s | idd_ua 20.428 and 20.432 (0.020 %) |
 | Both | pattern, tt_27C_1v80 fast (pattern_base_f1, pattern_clockop_f1) | 790.1 | 635.1 | 13,269 and 13,198 points | none |
 
-The codes and conversion times read the same in every run. vint_min_v is a .meas of the conv deck, and the
-energy deck (which does not include benches/column_dut.sp) is read by no row. Its split moved most in the
+The codes and conversion times read the same in every run. No row reads vint_min_v, a .meas of the conv deck,
+or the energy deck (which does not include benches/column_dut.sp). Its split moved most in the
 sequencer, most likely because its current is a train of spikes at the clock edges whose integral depends on
 where the time points fall. The operating points alone, from scratch copies of the conv deck that stop at 0.2
 ns: 21.7 s and 11.5 s in the fast range, 16.9 s and 12.4 s in the low-power range.
@@ -980,7 +980,7 @@ iterations.
 | Whole column | 1,571 | 526 | 100 % |
 
 The sequencer alone, a scratch copy of benches/sequencer_tran.sp with the conv deck's clock, start pulses and
-stop time and a comparator input that gives the same five codes, took 256 s for its transient at 9,796 accepted
+stop time and a comparator input timed for the same five codes, took 256 s for its transient at 9,796 accepted
 points and 51,047 iterations (seq_after). Scaled to the whole column's iterations that is 299 s, 57 % of the
 transient with its own matrix. The sequencer alone needs 85 % of the whole column's time points, so its clock
 edges set most of them. With the clock from t = 0 (seq_base) it took 289 s at 10,280 points, so the clock start
