@@ -10,15 +10,14 @@ xm41 rangeb range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * every turn-on, so only the latch is gated by en.
 xm30 nb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ vbp unit, 0.5 uA
 xm31 nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ tail unit as diode
-* In the low-power range five more diode units share the 0.5 uA, so the tail draws a sixth
-* of its fast-range current. The loads grow five times, so the lag on the four times slower
-* ramp is about 0.03 count longer than in the fast range, as much as the reference's late
-* start adds there.
+* In the low-power range four more diode units share the 0.5 uA, so the tail draws a fifth
+* of its fast-range current (1.2 uA). The loads grow five times, so the drop is 0.27 V in
+* both ranges. A sixth (1 uA) left the low-power lag 4.98 mV at fs_125C_1v62 with the
+* larger input pair, against 5 mV of our own row.
 xm31a nb_low nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm31b nb_low nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm31c nb_low nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm31d nb_low nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm31e nb_low nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm39 nb rangeb nb_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.4 uA at most, millivolts of drop
 * Tail of twelve diode units (6 uA). One 12 um device carries about 40 % more, through
 * the narrow-width threshold shift of the 1 um diode.
@@ -45,8 +44,11 @@ xm32l ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 * strobe's common-mode kick would otherwise turn into a differential error.
 * Poly loads on a fixed current keep the drop, and the time constant of op and on, the same at
 * every corner. That time constant sets the lag on the falling ramp.
-xm33 cn inp ptail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 64 um2, 3-sigma offset 2.9 mV
-xm34 cp inn ptail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 64 um2, 3-sigma offset 2.9 mV
+* The pair's gate charge follows the ramp and adds to the lag in proportion to its area over its
+* gm. The pair is therefore wide and short, near weak inversion, for the most gm at the area that
+* the offset needs.
+xm33 cn inp ptail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1.25 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 80 um2, 0.86 mV sigma for the pair
+xm34 cp inn ptail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1.25 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 80 um2, 0.86 mV sigma for the pair
 xm37 on vdd cn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ cascode
 xm38 op vdd cp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ cascode
 * Each load is five equal poly units. The four at vdd are shorted in the fast range.
@@ -70,8 +72,8 @@ xm2 xb on tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 xm0 tail clk tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm0e tail_gate en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The cross-coupled pairs are longer than minimum for matching.
-xm3 outa outb xa vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4 outb outa xb vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 outa outb xa vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4.8 um2, 0.2 mV at the input
+xm4 outb outa xb vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4.8 um2, 0.2 mV at the input
 xm5 outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm6 outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
