@@ -353,6 +353,123 @@ corner). If it does not, or a search loses its bracket, the bench prints neither
 - **sequencer_tran did not run.** The deck did not include build/sequencer.sp, so ngspice stopped at an unknown
   subcircuit. It includes it now.
 
+### Input offset in both ranges
+
+The offset row (comparator_offset) now runs the strongarm bench in both ranges and keeps its ±5 mV. We aimed
+for a mean ± 3σ within ±4 mV in each range at tt_27C_1v80, with the lag on the falling ramp held within about
+0.3 mV of its earlier value at every corner and range. The lag is part of the conversion's offset b, which sits
+at 0.63 to 0.77 count, and full scale clears 32 by only 0.04 count at sf_n40C_1v62 in the low-power range
+(Offset table, below), so the lag cannot move far in either direction.
+
+Each device's share of the offset was found on copies of the bench's nominal tt_27C_1v80 deck, with a source of
+5 or 10 mV in series with one gate and the static threshold read by the bench's own search (0.12 mV
+resolution). The threshold shift over the gate step is the device's weight at the input. The weight times the
+kit's slope over √(W·L), times √2 for a pair, is the pair's σ at the input.
+
+| Pair | Size before | Weight, fast / low power | σ at the input, fast (mV) | Size now | Weight, fast / low power | σ at the input, fast (mV) |
+|---|---|---|---|---|---|---|
+| preamplifier input xm33, xm34 (nfet_01v8_lvt) | 16/4 | 1 / 1 | 0.97 | 64/1.25 | 1 / 1 | 0.86 |
+| latch input xm1, xm2 | 4/0.5 | 0.25 / 0.22 | 0.83 | 4/0.5 | 0.18 / 0.18 | 0.59 |
+| latch NMOS xm3, xm4 | 2/0.3 | 0.082 / 0.070 | 0.50 | 8/0.6 | 0.082 / 0.070 | 0.18 |
+| latch PMOS xm5, xm6 | 2/0.3 | about 0.01 / below 0.01 | 0.13 | 2/0.3 | not measured | 0.13 |
+| cascodes xm37, xm38 | 2/0.5 | 0.035 / 0.035 | 0.17 | 2/0.5 | not measured | 0.17 |
+| root sum of squares | | | 1.38 | | | 1.08 |
+
+The reset devices, the output inverters and the NOR latch moved the threshold by less than the search's
+resolution for a 20 mV gate step. The latch pair's weight of 0.25 is twice what the preamplifier's DC gain of
+about 8 would give, so the latch stages matter nearly as much as the input pair.
+
+- **Input pair, 64/1.25 (80 um²).** Its gate charge follows the falling ramp and adds to the lag in proportion
+  to its area over its gm. At 32/4 (128 um²) the typical lag rose 1.47 mV fast and 1.69 mV low power. At a
+  fixed 64 um², 32/2 read 2.69 and 3.58 mV and 64/1 read 2.69 and 3.82 mV against 3.13 and 3.81 mV for 16/4,
+  because the wider pair sits nearer weak inversion and has more gm. 64/1.25 is the largest area we found that
+  keeps the typical fast lag in place. It also raises the preamplifier's gain, so the latch pair's weight falls
+  from 0.25 to 0.18. It can be drawn as eight fingers of 8 um.
+- **Latch NMOS pair, 8/0.6 (4.8 um²).** Its weight and the lag stay as they were, and its σ at the input falls
+  from 0.50 to 0.18 mV. The latch then switches more charge. The deciding current rises from 11.9 to 16.3 uA
+  fast and from 2.9 to 4.2 uA low power, and the clock-to-q delay from 0.74 to 1.33 ns at typical and 2.31 ns at
+  sf_n40C_1v62 (fast), well inside the half clock before the sequencer's falling-edge flop samples q.
+- **Latch input pair, kept at 4/0.5.** Its gate loads op and on. At 8/0.5 both typical lags rose 0.47 mV for
+  0.15 mV less σ at the input.
+- **Low-power tail, 1.2 uA.** With the larger pair and the tail at a sixth of its fast-range current (1 uA),
+  the low-power lag read 4.98 mV at fs_125C_1v62 against 5 mV. With one diode unit fewer the tail draws a fifth
+  (1.2 uA), the low-power drop is 0.27 V as in the fast range, and the typical low-power lag is back at
+  3.80 mV. A quarter (1.5 uA, the extra diode units at l = 5.5) took it to 3.45 mV, which b cannot lose at
+  ff_125C_1v98 in the low-power range.
+
+Offset, 20 mismatch samples at tt_27C_1v80, schematic (`signoff sim signoff/cim_column.toml strongarm --corner
+tt_27C_1v80 --at fast=0,1 --samples 20`):
+
+| Circuit | Range | Mean (mV) | σ (mV) | Mean ± 3σ (mV) |
+|---|---|---|---|---|
+| before, at 857b05b | fast | -0.48 | 1.49 | -4.95 to +3.99 |
+| before, at 857b05b | low power | -0.47 | 1.38 | -4.61 to +3.68 |
+| new sizes, low-power tail at 1 uA | fast | -0.30 | 1.06 | -3.48 to +2.89 |
+| new sizes, low-power tail at 1 uA | low power | -0.36 | 1.10 | -3.65 to +2.92 |
+| now, at ed7a636 | fast | +0.01 | 1.31 | -3.91 to +3.93 |
+| now, at ed7a636 | low power | +0.05 | 1.35 | -3.98 to +4.09 |
+| now, at ed7a636, `--seed 2` | fast | -0.36 | 0.95 | -3.21 to +2.48 |
+| now, at ed7a636, `--seed 2` | low power | -0.40 | 0.84 | -2.92 to +2.11 |
+
+The fast range meets the ±4 mV aim and the low-power range misses it by 0.09 mV. Both hold the row's ±5 mV.
+The present 20 samples are not the same draws as those of the rows above them. The kit draws each device's
+threshold in netlist order, so taking out one diode unit gives every later device, the input pair included,
+another draw of the same seed. Their σ of 1.31 and 1.35 mV lies within the usual spread of a 20-sample σ
+(about 16 %) of the 1.08 mV budget, which the new sizes with the 1 uA tail read on the earlier draws as 1.06
+and 1.10 mV. Another 20 draws of the same circuit (`--seed 2`) read 0.95 and 0.84 mV, and the 40 samples
+together give a σ of 1.14 mV fast and 1.13 mV low power, so mean ± 3σ is -3.60 to +3.25 mV fast and -3.57 to
++3.22 mV low power.
+
+Lag on the falling ramp (`signoff sim signoff/cim_column.toml strongarm --corner C --at fast=0,1 --samples 0`,
+schematic). Before is the CI run at 6d3032a, whose circuits are those of 857b05b, and now is ed7a636.
+
+| Corner | Fast before (mV) | Fast now (mV) | Low power before (mV) | Low power now (mV) |
+|---|---|---|---|---|
+| tt_27C_1v80 | 3.13 | 3.10 | 3.81 | 3.80 |
+| ss_n40C_1v62 | 3.12 | 2.96 | 4.16 | 4.03 |
+| ff_125C_1v98 | 3.26 | 3.34 | 3.81 | 3.92 |
+| sf_n40C_1v62 | 2.89 | 2.73 | 3.80 | 3.44 |
+| fs_125C_1v62 | 3.49 | 3.69 | 4.28 | 4.51 |
+
+The lag moves by 0.36 mV at most, down at sf_n40C_1v62 in the low-power range, and its worst is 4.51 mV
+(fs_125C_1v62, low power) against 4.28 mV before, 0.49 mV inside the row. With B and the count of the Offset
+table below (offset bench, CI run at 6d3032a), b becomes 0.630 to 0.761 count, lowest at ff_125C_1v98 in the
+low-power range and highest at ss_n40C_1v62 in the fast range, and the two ranges stay within 0.04 count of
+each other at every corner. 32g + b at sf_n40C_1v62 in the low-power range falls from 32.04 to 32.03. These b
+values are estimates from the earlier B and the new lag, not from a conversion.
+
+The conv bench (`signoff sim signoff/cim_column.toml conversion --corner C --at fast=F` at ed7a636, drawn core
+extracted, every other block from its schematic) ran at typical in the fast range and where the lag moved most.
+The codes are for 1, 16, 0, 15 and 8 products, expected 2 32 0 30 16.
+
+| Corner and range | Codes | Conversion time (us) | Supply current (uA) |
+|---|---|---|---|
+| tt_27C_1v80, fast | 2 32 0 30 16 | 1.120 | 75.3 |
+| sf_n40C_1v62, low power | 2 32 0 30 16 | 4.481 | 20.5 |
+| tt_27C_1v80, low power | 2 32 0 30 16 | 4.480 | 21.2 |
+
+Every code is exact, full scale included at sf_n40C_1v62 in the low-power range.
+
+At typical the comparator's idle current is 6.37 uA fast (6.25 before) and 1.68 uA low power (1.48 before,
+the larger tail). With the latch's switching, the conv bench reads 75.3 uA in the fast range at tt_27C_1v80
+(72.8 uA in the CI run at 6d3032a) against at most 120 uA, and 21.2 uA in the low-power range (20.4 uA)
+against at most 35 uA.
+
+The planted fault tests/faults/comparator_pair_small.patch was drawn again on the new circuit. It still draws
+the input pair at the latch pair's 4/0.5, about six times the new pair's σ. Applied to a scratch copy of
+ed7a636, it reads -19.6 to +19.2 mV fast and -19.7 to +19.4 mV low power (mean ± 3σ of the 20 samples at
+tt_27C_1v80), so comparator_offset misses in both ranges.
+
+#### Failures met
+
+- **Input pair at 32/4.** Doubling the pair's area to 128 um² raised the typical lag by 1.47 mV fast and
+  1.69 mV low power, through the pair's gate charge on the ramp. The pair is now wider and shorter at 80 um².
+- **Low-power lag at fs_125C_1v62.** The new sizes with the 1 uA low-power tail read 4.98 mV there (4.15 mV at
+  typical). The low-power tail is now 1.2 uA.
+- **Low-power offset aim.** The row's 20 draws read +4.09 mV, 0.09 mV past the ±4 mV aim, although 40 draws
+  give -3.57 to +3.22 mV. A smaller σ needs more pair area, and its lag would then have to be bought back with
+  more tail current in both ranges. It is not fixed.
+
 ## Corner crossings
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside
@@ -670,7 +787,8 @@ The comparator has a range pin. In the low-power range five more 1/4 diode units
 6 uA). Each preamplifier load is five 90 kOhm res_high_po units in series, and a PMOS switch shorts the four
 at vdd in the fast range. The drop is 0.27 V in the fast range and 0.23 V in the low-power range, so the gain
 stays near 8 in both. The time constant of op and on grows about five times in the low-power range, and with
-it the lag in counts, by a little more than the reference's late start adds in the fast range.
+it the lag in counts, by a little more than the reference's late start adds in the fast range. The low-power
+tail has since become a fifth of the fast-range tail (Input offset in both ranges, above).
 
 `signoff sim signoff/cim_column.toml strongarm --corner tt_27C_1v80 --at fast=0,1 --samples 0` on variants
 of the loads (schematic, lag in mV, searches with a 50 ps step):
