@@ -7,7 +7,9 @@ S3) come from a second reading of the plan and were checked against the first tr
 C1 to C6 come from a reading of the first transistor-level column, its benches and records, checked by hand
 and with single-block runs. D3 and D4 come from a reading of the signed-off column against the plan for
 standby, with its offset table, its energy split by block and the CPU time of its CI run. The other D cases
-belong to standby and the drawn blocks and enter this table with the work that covers them.
+belong to standby and the drawn blocks and enter this table with the work that covers them. E1 to E4 come
+from a reading of a plan to gate the activations with a read window, and of reading the model's agreement
+and both ranges of the trim from shared runs, with one case measured on the whole column.
 
 .. list-table::
    :header-rows: 1
@@ -179,3 +181,39 @@ belong to standby and the drawn blocks and enter this table with the work that c
        200. Two changes of locked rows that would take about 43 more are proposed to the lock's owner.
      - CPU table and the values before and after in doc/design_notes.md (Simulation time), CPU time
        printed by .ci/run in the CI run at 6d3032a
+   * - E1
+     - Activations that change during de-integration disturb the reference. A cell that turns off takes
+       its mirror device out of saturation, which pulls charge from vb, and vb also biases the eight
+       reference stacks. With all sixteen activations dropped four clocks into de-integration at
+       tt_27C_1v80 in the fast range, vb dipped 24.5 mV and vint ended 7.0 mV (0.35 count) high. The port
+       table allowed such a change.
+     - serious
+     - Sixteen kit latches in the sequencer hold act from the first integration clock until done. Their
+       gate is one flip-flop, set by reset. act must be stable only from the clock before start until
+       integration starts. No read window is built.
+     - activations_held_fast and activations_held_low_power rows (act_hold bench), RTL bench, CI run
+       (README)
+   * - E2
+     - A write during a conversion flips a weight switch and disturbs vb in the same way, and during
+       integration it also changes the product.
+     - moderate
+     - The datasheet's timing table allows a write only between done and the next start.
+     - doc/datasheet.md, timing table
+   * - E3
+     - With the model's agreement read from the conv bench, a model part that fails would void the run,
+       and with it the code, time and current rows of that corner. A low-power run also needs the
+       fast-range blocks for its trim.
+     - moderate
+     - A trim search that finds no setting prints the INL at the end of the sweep nearest full scale (a
+       miss of more than half a count) and trim_found = 0, and the transistor figures stand. A block deck
+       that fails still fails the run, since a check that cannot run must not pass. A low-power run
+       simulates the fast-range blocks itself.
+     - tests/test_bench.py
+   * - E4
+     - A latch gate decoded from several phase bits can glitch at the handover from reset to integration,
+       and a state left out of the reset list survives a reset. Every new port adds kit cells that every
+       whole-column deck simulates.
+     - moderate
+     - The gate is one flip-flop's output, in the asynchronous reset list. The latch outputs get no output
+       buffers. The extra cells' CPU is measured.
+     - RTL bench and reset test (logic bench), CPU table in the README
