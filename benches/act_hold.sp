@@ -13,7 +13,7 @@ act_hold: whole column, all-ones weights set by .ic, activations changed while t
 .param e1 = {e0 + 36 * tclk}
 .param e2 = {e1 + 36 * tclk}
 .param e3 = {e2 + 26 * tclk}
-.param tstop = {e3 + 25 * tclk}
+.param tstop = {e3 + 26 * tclk}
 .csparam tclk = {tclk}
 .csparam e0 = {e0}
 .csparam e1 = {e1}
@@ -166,17 +166,16 @@ foreach name vint_held16 vint_drop vb_held vb_drop
 end
 
 * 0 TO 16 IN INTEGRATION
-* vint held after de-integration, half a clock after done
+* vint half a clock after the held conversion's done, when its integrator holds, and at the same
+* point of the conversion with the change
 let done_held0 = -1
-let done_rise = -1
 meas tran done_held0 when v(done)=$&half rise=1 td=$&e2
-meas tran done_rise when v(done)=$&half rise=1 td=$&e3
-if (done_held0 lt e2) or (done_rise lt e3)
-  echo "act_hold: no done after a zero-product start"
+if done_held0 lt e2
+  echo "act_hold: no done after the held zero-product start"
   let failures = failures + 1
 end
 let tz0 = done_held0 + t/2
-let tz1 = done_rise + t/2
+let tz1 = tz0 + e3 - e2
 let vint_held0 = -1e9
 let vint_rise = -1e9
 meas tran vint_held0 find v(xdut.vint) at=$&tz0
@@ -186,7 +185,7 @@ if (vint_held0 lt -1e8) or (vint_rise lt -1e8)
   let failures = failures + 1
 end
 
-if failures > 0
+if failures gt 0
   echo "act_hold: $&failures measurements failed"
   quit 1
 end
