@@ -8,7 +8,9 @@ act_hold: whole column, all-ones weights set by .ic, activations changed while t
 * short by a reset pulse. The zero-product conversions run to done.
 .param tclk = {20n + (1 - fast) * 60n}
 .param tedge = 0.2n
-.param n0 = {fast > 0.5 ? 22 : 6}
+* In the low-power range a first conversion 6 clocks after the operating point read 0.0145 count high,
+* so the held reference starts after 16.
+.param n0 = {fast > 0.5 ? 22 : 16}
 .param e0 = {n0 * tclk}
 .param e1 = {e0 + 36 * tclk}
 .param e2 = {e1 + 36 * tclk}
@@ -166,15 +168,16 @@ foreach name vint_held16 vint_drop vb_held vb_drop
 end
 
 * 0 TO 16 IN INTEGRATION
-* vint half a clock after the held conversion's done, when its integrator holds, and at the same
-* point of the conversion with the change
+* vint a quarter clock before the held conversion's done, and at the same point of the conversion with
+* the change. The latches open at done and pass the new activations to the cells, so the reading is
+* taken before it.
 let done_held0 = -1
 meas tran done_held0 when v(done)=$&half rise=1 td=$&e2
 if done_held0 lt e2
   echo "act_hold: no done after the held zero-product start"
   let failures = failures + 1
 end
-let tz0 = done_held0 + t/2
+let tz0 = done_held0 - t/4
 let tz1 = tz0 + e3 - e2
 let vint_held0 = -1e9
 let vint_rise = -1e9
