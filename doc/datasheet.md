@@ -186,8 +186,8 @@ range. The clamp amplifiers in column_core draw the same 1.5 uA in both ranges.
 ## Sequencer
 
 The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`) with a 20 ns clock. The routed
-block has no violation, and its worst slack with 5 % derates is +4.45 ns for setup (slow corner) and
-+0.23 ns for hold (fast corner), from the flow bench of the run at 6d3032a. The column's decks simulate the
+block has no violation, and its worst slack with 5 % derates is +2.79 ns for setup (slow corner, a latch
+output) and +0.22 ns for hold (fast corner), from `make flow` at 6e2c61b. The column's decks simulate the
 synthesis netlist, as the README explains (Sequencer flow), and no LVS of the routed block is claimed.
 
 ## Core layout

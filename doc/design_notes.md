@@ -913,3 +913,116 @@ digits, `signoff sim` runs of the strongarm deck).
   stretch with a full-scale conversion, because the slots moved, and suggested a slower circuit. Only whole
   runs compare.
 
+
+## Activation latches
+
+A cell that turns off during de-integration takes charge from vb, which the reference stacks share (design
+review, E1). The sequencer now passes act[15:0] to the core through sixteen kit latches (act_held[15:0]).
+
+- **Gate.** One flip-flop, act_open, gates all sixteen latches. It is set by rst_n, cleared on the rising
+  edge that starts integration (E6) and set again on the edge that raises done, so the latches are
+  transparent while idle and in the reset phase and hold from the first integration clock until done. No
+  decoded phase bits reach the gate.
+- **Cells.** `always_latch` gives Yosys a $dlatch for each bit, which dfflibmap maps to
+  sky130_fd_sc_hd__dlxtp_1. act_open maps to a dfstp_1, and its output drives the sixteen GATE pins directly.
+- **No output buffers.** Each held activation drives one minimum read-stack gate and about 150 um of wire,
+  which we estimate at 15 fF in circuits/cim_column.sp. The latch's own output stage drives that in well under
+  a nanosecond, and sixteen more buf_2 cells would add to the sequencer's transistors in every whole-column
+  deck.
+- **Counts.** build/sequencer.sp holds 102 cells in place of 86: 16 dlxtp_1, 20 flip-flops (16 dfrtp_1,
+  2 dfrtn_1, 2 dfstp_1), 11 buf_2 output buffers and 55 gates.
+- **Timing.** act must be stable from the rising edge before start is sampled until 3 ns after E6. The
+  write port is allowed only between done and the next start (design review, E2). Both are in the
+  datasheet's timing table.
+
+The RTL bench changes act on every falling edge in every phase and checks at each rising edge that act_held
+follows act before E6 and from done on, and holds the value of E6 in between. The reset test drives act
+unknown before reset, changes it while the latches hold and resets in the middle of a conversion, and counts
+act_held with the other outputs. `bash scripts/run_logic.sh` prints failures = 0 and unknowns = 0, and the
+planted fault (cancel window one clock long) still applies and gives 84 failures. With act_held wired
+straight to act, with the gate set one clock after done, or with act_open left out of the reset list, the
+benches gave 2258 failures, 68 failures, and 28 failures with 77 unknowns.
+
+### Flow
+
+`make flow` at 6e2c61b, stock OpenROAD-flow-scripts, 167 s on a shared machine:
+
+| Figure | Before (248cb68 and 6d3032a) | With the latches |
+|---|---|---|
+| Block | 52.4 um square, 48 % | 58.8 um square, 55 % (1692 um² of cells) |
+| Cells in 6_final.v | 96 | 146 |
+| Added by the flow | 19 | 51: 46 clkdlybuf4s15_1 port buffers, three clkbuf_8 and a clkbuf_1 load in the clock tree, a buf_2 from placement repair |
+| Tap and fill cells | 28 and 224 | 44 and 283 |
+| violations | 0 | 0 |
+| Setup slack, slow | 4.450 ns (can_cut to can_en) | 2.789 ns (latch act_held[2] to its output), can_en 4.436 ns |
+| Hold slack, fast | 0.234 ns (done to rst_int) | 0.224 ns (done to rst_int) |
+| Latch hold slack, slow and fast | | 2.146 ns and 2.681 ns |
+
+The flow's own synthesis keeps 16 dlxtp_1 and 20 flip-flops. The latches are timed through the generated
+clock act_gate (README, Sequencer flow), and OpenSTA reports an actual time borrow of 0 at both corners.
+
+### Deck
+
+benches/act_hold.sp runs the whole column with all-ones weights set by .ic and all sixteen activations on
+one source. Four conversions follow each other: 16 products held, 16 products with the pins dropped to 0
+four clocks into de-integration, 0 products held, and 0 products with the pins raised to 16 four clocks into
+integration. vint is read 12 clocks into de-integration in the 16-product pair and a quarter clock before
+done in the 0-product pair, at the same point of each conversion, and each difference is divided by the
+count that the deck reads from its own held de-integration. The 16-product conversions are cut short by a reset
+pulse after the reading. act_hold.dvint_count is the larger difference, at most 0.05 count.
+
+Runs at a769942 (`signoff sim`), column_core from its extracted layout and every other block from its
+schematic, on a machine shared with other work. Counts are the deck's own de-integration slope, and dvb is
+the lowest vb after the drop against the held conversion's.
+
+| Corner | Range | 16 to 0 (count) | 0 to 16 (count) | dvint_count | dvb (mV) | Count (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | fast | +0.0016 | +0.0025 | 0.0025 | 0.0014 | 19.61 | 458 |
+| ss_n40C_1v62 | fast | +0.0034 | -0.0041 | 0.0041 | 0.0008 | 17.32 | 457 |
+| ff_125C_1v98 | fast | +0.0023 | +0.0035 | 0.0035 | 0.0023 | 22.26 | 373 |
+| sf_n40C_1v62 | fast | -0.0074 | +0.0034 | 0.0074 | 0.0013 | 19.32 | 578 |
+| fs_125C_1v62 | fast | +0.0018 | +0.0142 | 0.0142 | 0.0016 | 19.46 | 442 |
+| tt_27C_1v80 | low power | +0.0001 | -0.0005 | 0.0005 | 0.0004 | 19.67 | 526 |
+
+Every run is within the 0.05 count of the rows. The largest, 0.0142 count at fs_125C_1v62, does not come
+from the activations: a scratch copy that kept the pins at 0 through the last conversion read 0.014176
+count, the same to five digits, so it is the difference between two successive zero-product conversions. With the core's activation pins wired to act as before (a
+scratch copy, not committed), the same deck at tt_27C_1v80 in the fast range read 0.359 count for 16 to
+0, with vb 25.1 mV below the held conversion's, and 23.7 counts for 0 to 16, because the raised
+activations then enter the integration. The review's 0.35 count and 24.5 mV for the drop on the
+drawn core agree with the first two.
+
+The deck takes about 0.6 of a conv run (146 clocks against 242 in the fast range). The latches also add to
+every whole-column deck: the conversion bench at tt_27C_1v80 in the fast range took 667 s of CPU at 857b05b
+and 787 s at 0fef940 with the latches (18 % more), both at once on the same shared machine, with the same codes and
+the supply current 72.79 uA against 73.29 uA. One pair of runs on a loaded machine spreads by a few percent,
+so the 18 % is an estimate. Across conv, pattern and the model's transistor run (about 130 CPU-minutes of the
+CI run at 6d3032a) it would add about 23 CPU-minutes, and the deck's six runs about 25 more on CI's machine.
+
+### Failures met
+
+- **Power-gating latch.** dfflibmap mapped the latches to sky130_fd_sc_hd__lpflow_inputisolatch_1. It now
+  runs with `-dont_use sky130_fd_sc_hd__lpflow_*`, as abc already did, and picks dlxtp_1.
+- **Latches not timed.** With the gate a plain data net, OpenSTA listed the 16 GATE pins as unclocked and
+  the latch D pins and act_held outputs as unconstrained endpoints. The SDC now declares act_gate on the
+  gate flip-flop's output.
+- **CTS crash.** TritonCTS stopped with signal 11 when the generated clock was declared before CTS. It is now
+  declared only once the tree is built, which the post-CTS step and the timing sessions mark.
+- **Hold buffers on act.** With act allowed to change 0.5 ns after the edge, as start is, the latches'
+  hold failed at the slow corner, where the gate closes about 1.9 ns after the clock edge through the
+  flip-flop and its fanout of sixteen. The flow's repair put up to three dlygate4sd3_1 on each act input. The
+  datasheet now holds act until 3 ns after E6, the SDC gives act a 3.0 ns minimum delay, no hold buffer is
+  added, and the latches keep 2.15 ns of hold slack at the slow corner.
+- **Gate modelled with both edges on clk's rise.** A generated clock of half clk's frequency (`-edges {1 3 5}`)
+  places both latch edges on rising edges, but OpenSTA then borrowed up to 7.4 ns at the latches and
+  reported 0 slack on every latch path. The inverted copy of clk is kept.
+- **Check in a second always block.** The bench's first activation check ran in its own block at the same
+  time as the phase checks, raced with edge_count and reported 1255 false failures. It now runs in the
+  block that counts the edges.
+- **First low-power conversion.** In the low-power range the held 16-product conversion, started 6 clocks
+  after the operating point, read 0.0145 count above the one with the drop, while vb matched to 0.4 uV. With
+  16 clocks before it the drop reads 0.0001 count. The deck waits 16 clocks in the low-power range.
+- **Zero-product reading after done.** The first version read the zero-product pair half a clock after done.
+  The latches open at done and pass the new activations to the cells, so the reading now comes a quarter
+  clock before done, while the latches hold in both conversions. fs_125C_1v62 in the fast range read 0.0175
+  count before the change and 0.0142 after.
