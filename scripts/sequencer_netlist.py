@@ -8,8 +8,8 @@ PORTS = (["clk", "rst_n", "start", "cmp"] + [f"act{index}" for index in range(16
          + [f"act_held{index}" for index in range(16)] + ["vdd", "vss"])
 OUTPUT_BUFFER = "sky130_fd_sc_hd__buf_2"
 
-# The held activations stay unbuffered. Each drives one minimum read-stack gate and its wire, a few
-# fF that the latch's own output inverter drives in well under a nanosecond, and 16 more buffers
+# The held activations stay unbuffered. Each drives one minimum read-stack gate and about 15 fF of
+# wire, which the latch's own output stage drives in well under a nanosecond, and 16 more buffers
 # would add their transistors to every whole-column deck.
 UNBUFFERED = {"act_held"}
 POWER = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
