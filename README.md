@@ -146,7 +146,7 @@ spends its time).
 
 model/ holds the Python model of the conversion. The code is the number of strobes j = 1 to 35 at which
 2k·g + b − j + e is still positive, with k the active products, g the conversion gain, b the offset and e the
-noise, all in counts. Its parameters come from block decks that the model and trim benches simulate at the
+noise, all in counts. Its parameters come from block decks that the conv and trim benches simulate at the
 run's corner, range and mismatch sample, through the header and netlists that signoff hands a command bench.
 
 | Part | Equation | Block deck |

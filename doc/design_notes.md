@@ -469,6 +469,14 @@ tt_27C_1v80), so comparator_offset misses in both ranges.
 - **Low-power offset aim.** The row's 20 draws read +4.09 mV, 0.09 mV past the ±4 mV aim, although 40 draws
   give -3.57 to +3.22 mV. A smaller σ needs more pair area, and its lag would then have to be bought back with
   more tail current in both ranges. It is not fixed.
+- **Latch input pair at 6/0.5 and cascodes at 4/0.5.** A fourth attempt aimed the σ budget at 1.02 mV, so that a
+  20-sample 3σ (which reads up to 1.26 times the true one) stays inside ±4 mV. The row's draws then read σ 1.39 mV
+  fast and 1.32 mV low power, -4.13 to +4.21 mV at worst, and the larger latch pair's gate load raised the lag to
+  4.15 mV low power at tt_27C_1v80 and 4.98 mV at fs_125C_1v62, 0.02 mV inside the lag row (`signoff sim ...
+  strongarm` at tt_27C_1v80 with 20 samples and at fs_125C_1v62 with none, schematic, on a copy of ed7a636).
+  It was not kept. The lag is held from both sides, by the lag row at fs_125C_1v62 low power and by full scale at
+  sf_n40C_1v62 low power, where 32g + b clears 32 by 0.03 count, so area cannot be added to the latch pair and
+  the input pair's area costs tail current in both ranges.
 
 ## Corner crossings
 
