@@ -131,13 +131,8 @@ iteration and time-point counts (doc/design_notes.md, Operating points and clock
 took about 308 CPU-minutes (design review, D4), and the column's configuration alone 271.5 on a shared machine
 (run of 06ef602).
 
-The activation latches add about 18 % to each whole-column run (the conversion bench at tt_27C_1v80 in the
-fast range, 667 s before and 787 s after on one shared machine), about 23 CPU-minutes over conv, pattern and
-the model, and the act_hold deck's six runs take about 25 more, each about 0.6 of a conv run (doc/design_notes.md,
-Activation latches). Neither is in the budget above yet.
-
 The whole-column decks (conv, pattern and the model's transistor run) take about 130 of the 217 CPU-minutes.
-About half of a whole-column run's transient goes into the synthesised sequencer's 935 transistors (before the activation latches), which
+About half of a whole-column run's transient goes into the synthesised sequencer's 935 transistors, which
 switch at every clock edge and whose clock edges set most of the time points. Parsing its 86 kit cells takes
 about 3 s of each run, and the operating point 7 to 17 s (doc/design_notes.md, Where a whole-column run
 spends its time).
@@ -196,16 +191,8 @@ mean arrival, so the flow reads the SDC again after CTS and repairs timing after
 | Ports | Driven by or driving | Delay max / min (ns) |
 |---|---|---|
 | rst_n, start, range | bench pins, launched on the rising edge | 4.0 / 0.5 |
-| act[15:0] | bench pins, held 3 ns past the edge that starts integration (doc/datasheet.md) | 4.0 / 3.0 |
 | cmp | comparator latch, at most 1.3 ns after the rising edge, sampled on the falling edge | 2.0 / 0.5 |
 | rst_int, int_en, can_en, deint_en, code[5:0], done | integrator switches and code pins, 10 fF | 4.0 / 0.0 |
-| act_held[15:0] | activation gates of the core, 16 fF | 4.0 / 0.0 |
-
-The activation latches are gated by the flip-flop act_open. After CTS the SDC declares its output as the
-generated clock act_gate, an inverted copy of clk, so the latches close on the rising edge as they do in
-the circuit and their hold is checked against it. The modelled opening edge falls half a clock after the
-real one, which makes the paths from the latches to act_held pessimistic by half a clock. The flow reports
-no time borrowing, because act arrives before that opening edge.
 
 The figures are read by scripts/flow_figures.py from 6_final.odb and the 6_final.spef that OpenRCX extracts,
 with one corner loaded in each openroad session.
@@ -218,21 +205,20 @@ with one corner loaded in each openroad session.
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
 | violations | 0 | 0 | |
-| setup_slack_ns | at least 0 | 2.789 ns | slow, the latch act_held[2] to its output |
-| hold_slack_ns | at least 0 | 0.224 ns | fast, done to rst_int |
+| setup_slack_ns | at least 0 | 4.450 ns | slow, the falling-edge register can_cut to the can_en output |
+| hold_slack_ns | at least 0 | 0.234 ns | fast, done to rst_int |
 
-These come from `make flow` at 6e2c61b (167 s on a shared machine). The worst setup path is a latch output
-timed from the modelled opening edge. The falling-edge register of the cancel window to the can_en output,
-the worst path before the latches, holds 4.436 ns. The latches' hold slack is 2.146 ns (slow) and 2.681 ns
-(fast). LVS of the routed block is not run, and none is claimed.
+These come from the flow bench of the CI run at 6d3032a (69 s). The falling-edge register of the cancel window
+launches half a clock late, so its path to the can_en output holds the least setup slack. LVS of the routed
+block is not run, and none is claimed.
 
-The column's decks simulate build/sequencer.sp, the netlist of the project's own synthesis (102 cells: 16
-dlxtp_1 latches, 20 flip-flops, 11 buf_2 output buffers and 55 gates), because the flow synthesises the RTL
-again with its own script and the two netlists share neither cells nor instance names, and no equivalence
-check between them is run. The held activations get no output buffer (doc/design_notes.md, Activation
-latches). At 6e2c61b the routed block is 58.8 um square at 55 % utilisation, and 6_final.v holds 146 cells,
-51 of them added by the flow (46 clkdlybuf4s15_1 port buffers, three clkbuf_8 and a clkbuf_1 load in the
-clock tree, and a buf_2 from placement repair), with 44 tap cells and 283 fill cells beside them.
+The column's decks simulate build/sequencer.sp, the netlist of the project's own synthesis (86 cells, 11 of them
+buf_2 output buffers, 19 flip-flops), because the flow synthesises the RTL again with its own script and the
+two netlists share neither cells nor instance names, and no equivalence check between them is run. At 248cb68,
+before the cancel window's falling-edge register, the routed block was 52.4 um square at 48 % utilisation and
+6_final.v held 96 cells, 19 of them added by the flow (14 clkdlybuf4s15_1 port buffers, three clkbuf_8 and a
+clkinv_1 load in the clock tree, and a buf_2 on the reset net), with 28 tap cells and 224 fill cells beside
+them. Those counts were not taken again at 6d3032a.
 
 ## Tools
 

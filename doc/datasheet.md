@@ -28,7 +28,7 @@ iref -> replica_bias (range) -> vb -+-> 16 bit cells + keep-alive -> bl -> colum
 | start | input | starts a conversion when high at a rising clock edge, for one clock |
 | range | input | high for the fast range, low for the low-power range |
 | trim[3:0] | input | mirror gain trim, about 1.1 % a step |
-| act[15:0] | input | activations, latched in the sequencer from the start of integration until done |
+| act[15:0] | input | activations, to be held from start to the end of integration |
 | wl[15:0], wdata, wen | input | write port, one wordline at a time, writes wdata while wen is high |
 | iref | analog | bias current, drawn out of the pin |
 | vth | analog | comparator threshold and integrator reset level |
@@ -52,19 +52,6 @@ Codes 33 to 35 mean that the input was over range.
 A conversion takes 6 clocks of reset, 16 of integration, up to 35 of de-integration and 1 to register the
 code. Full scale therefore takes 56 clocks (1.12 us in the fast range, 4.48 us in the low-power range).
 The weights are written through the write port before the conversion and are kept by the bit cells.
-
-The sequencer passes act[15:0] to the cells through kit latches, which close on the rising edge that starts
-integration (E6, the sixth after start is sampled) and open again at done. The cells therefore see the same
-activations until the code is registered, and the pins may change as soon as the latches have closed. A
-write flips a weight switch and disturbs vb as a changing activation would, so it is allowed only while
-the column is idle.
-
-| Signal | Timing |
-|---|---|
-| start | high at one rising edge (E0), for one clock, while no conversion runs |
-| act[15:0] | stable from the rising edge before E0 until 3 ns after E6, free at any other time |
-| wl[15:0], wdata, wen | a write only between done and the next start |
-| code[5:0], done | code valid while done is high, and held until the next start |
 
 ## Characteristics
 
@@ -186,8 +173,8 @@ range. The clamp amplifiers in column_core draw the same 1.5 uA in both ranges.
 ## Sequencer
 
 The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`) with a 20 ns clock. The routed
-block has no violation, and its worst slack with 5 % derates is +2.79 ns for setup (slow corner, a latch
-output) and +0.22 ns for hold (fast corner), from `make flow` at 6e2c61b. The column's decks simulate the
+block has no violation, and its worst slack with 5 % derates is +4.45 ns for setup (slow corner) and
++0.23 ns for hold (fast corner), from the flow bench of the run at 6d3032a. The column's decks simulate the
 synthesis netlist, as the README explains (Sequencer flow), and no LVS of the routed block is claimed.
 
 ## Core layout
