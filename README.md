@@ -22,7 +22,7 @@ iref -> replica_bias (range) -> vb -+-> 16 bit cells + keep-alive -> bl -> colum
 
 ## Results
 
-All figures below come from `bash .ci/run` on a clean clone of commit 6d3032a with an empty HOME, which ran
+All figures below come from `bash .ci/run` on a clean clone of commit 8a2566e with an empty HOME, which ran
 `signoff run` on both configurations and ended SIGNOFF PASS on each. column_core is simulated from its drawn
 layout, extracted with capacitance only by Magic, and every other block from its transistor schematic with
 estimated wire loads. Each figure is the worst over the five corners (tt_27C_1v80, ss_n40C_1v62,
@@ -38,34 +38,45 @@ configuration (signoff/column_core.toml) found no DRC error and an LVS match, an
 | Code error at 0, 1, 8, 15 and 16 products (trim 7) | at most 1 count | 0 count | |
 | Conversion time, full scale, fast | at most 1.2 us | 1.121 us | ss_n40C_1v62 |
 | Conversion time, full scale, low power | at most 4.8 us | 4.481 us | ss_n40C_1v62 |
-| Supply current at full activity, fast (typical) | at most 120 uA | 72.8 uA | tt_27C_1v80 |
-| Supply current at full activity, low power (typical) | at most 35 uA | 20.4 uA | tt_27C_1v80 |
-| Written pattern read as dot products, typical, both ranges | at most 1 count | 0 count | |
+| Supply current at full activity, fast (typical) | at most 120 uA | 75.3 uA | tt_27C_1v80 |
+| Supply current at full activity, low power (typical) | at most 35 uA | 21.2 uA | tt_27C_1v80 |
+| Written pattern read as dot products, typical, both ranges | at most 1 count | 1 count | tt_27C_1v80, low power, first conversion |
 | Written pattern read as dot products, every corner, fast | at most 1 count | 0 count | |
 | Gain error before trim, mean ± 3 sigma of 20 samples (typical) | within ±8 % | -4.9 % to +5.3 % | low power |
-| Gain error after the model's trim, mean ± 3 sigma of 20 samples (typical) | within ±2 % | -1.34 % to +0.95 % | low power |
-| Model code against the transistors at 0, 8 and 16 products | at most 1 count | 0 count | |
+| Gain error after the model's trim, fast, mean ± 3 sigma of 20 samples (typical) | within ±2 % | -1.45 % to +1.30 % | |
+| Gain error after the model's trim, low power, the same samples and settings | within ±2 % | -1.42 % to +1.34 % | |
+| Model code against the transistors at 0, 8 and 16 products (conv bench) | at most 1 count | 0 count | |
 | Bias loop phase margin | at least 55 deg | 80.1 deg | ff_125C_1v98, low power |
 | Start-up, bias and bitline settled after the supply ramp | at most 10 us | 3.40 us | sf_n40C_1v62, low power |
-| Comparator input offset, mean ± 3 sigma of 20 samples (our own row) | within ±5 mV | -4.95 to +3.99 mV | tt_27C_1v80, fast |
-| Comparator lag on the falling ramp (our own row) | at most 5 mV | 4.28 mV | fs_125C_1v62, low power |
+| Comparator input offset, mean ± 3 sigma of 20 samples (our own row, both ranges) | within ±5 mV | -3.91 to +3.93 mV fast, -3.98 to +4.09 mV low power | tt_27C_1v80, low power |
+| Comparator lag on the falling ramp (our own row) | at most 5 mV | 4.51 mV | fs_125C_1v62, low power |
 | Sequencer RTL bench failures, reset unknowns (Icarus) | 0 | 0, 0 | |
 | Sequencer routing violations (routed block) | 0 | 0 | |
 | Sequencer setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup 4.45 ns, hold 0.23 ns | slow (setup), fast (hold) |
-| Model INL over all 17 sums after trim (stretch) | at most 0.5 count | 0.53 count, missed | ss_n40C_1v62, low power |
+| Model INL over all 17 sums after trim (stretch, conv bench) | at most 0.5 count | 0.53 count, missed | ss_n40C_1v62, low power |
 | Gain drift from -40 to 125 C at fixed trim (stretch) | within ±1 % | +0.36 % | fs_125C_1v62, low power |
 
-Every code of the conv bench (sums 1, 16, 0, 15 and 8) and of the pattern bench (six sums of a written pattern
-and its complement) is exact at every corner in both ranges, full scale included. The conversion's offset b
-is 0.63 to 0.77 count, within 0.05 count between the ranges at each corner (doc/design_notes.md, Offset in
-both ranges). Supply current is measured over the full-scale conversion, sequencer and comparator included.
-A full-scale conversion takes 146.8 pJ in the fast range and 164.7 pJ in the low-power range at tt_27C_1v80
-(energy bench, doc/datasheet.md). The three planted faults (a cancel window one clock long in the RTL, a small
-comparator input pair, and trim legs at twice their width) were each caught by their row. The model INL row
-is a stretch row and gates nothing. It is missed only at ss_n40C_1v62 in the low-power range, where the
-trim that the model finds in the fast range is one step below typical's. The comparator offset row holds
-with 0.05 mV to spare. doc/datasheet.md gives every figure with its minimum, typical and maximum.
-`signoff/pending` lists what is still open.
+Every code of the conv bench (sums 1, 16, 0, 15 and 8) is exact at every corner in both ranges, full scale
+included, and so is every code of the pattern bench (six sums of a written pattern and its complement) but
+one: its first conversion at tt_27C_1v80 in the low-power range read 15 for 14, inside the one count of the
+row. That deck read exactly there at 6d3032a. Since then its clock starts after the first write, one clock
+before the first start in the low-power range, and the comparator has larger pairs. Which of the two moves
+the first conversion is not found yet (doc/design_notes.md, Open after the shared runs). The conversion's
+offset b is 0.63 to 0.76 count, within 0.05 count between the ranges at each corner (doc/design_notes.md,
+Offset table on the present comparator). Supply current is measured over the full-scale conversion,
+sequencer and comparator included. The comparator's larger latch pair raises it from 72.8 to 75.3 uA in the
+fast range at typical. The three planted faults (a cancel window one clock long in the RTL, a small
+comparator input pair, and trim legs at twice their width) were each caught by their row, the comparator's
+in both ranges. The model INL row is a stretch row and gates nothing. It is missed only at ss_n40C_1v62 in
+the low-power range, where the trim that the model finds in the fast range is one step below typical's. The
+comparator's offset meets the ±4 mV we aim for in the fast range and misses it by 0.09 mV in the low-power
+range, after four recorded attempts (doc/design_notes.md, Input offset in both ranges). doc/datasheet.md
+gives every figure with its minimum, typical and maximum. `signoff/pending` lists what is still open.
+
+The activations are held by the bench for the whole conversion (doc/datasheet.md, timing table). Kit
+latches in the sequencer that hold them from integration until done were built and taken out again, because
+with them the conv bench read 18 for 30 at ss_n40C_1v62 in the low-power range (doc/design_notes.md,
+Activation latches, not kept).
 
 ## Use
 
@@ -95,47 +106,50 @@ places and routes the sequencer (see Sequencer flow).
 ## Run time
 
 CI must finish on a 2-core machine within its 120 minutes, so the whole of `.ci/run` is held within 200
-CPU-minutes, with 40 of them kept for the standby and mode decks that come next. `.ci/run` ends by printing the
-CPU time of the whole run, user and system time of every process that it waited for. On a clean clone of
-6d3032a with an empty HOME it printed 216.7 CPU-minutes (214.2 user, 2.5 system), 31 minutes on 8 cores,
-which is over the 200. A second clean-clone run of the same benches at 4dd5ea9, which changed only docs and
-plots, printed 208.1 (30 minutes), so runs of one tree spread by about 4 %. Each bench's share below is summed
-from the start and end of its runs in the run at 6d3032a, one ngspice a core, so it is close to its CPU time.
-The budget is what each bench may take for the whole to fit 200 with the standby and mode decks in.
+CPU-minutes, and we aim at 165 to keep 35 for the standby and mode decks. `.ci/run` ends by printing the CPU
+time of the whole run, user and system time of every process that it waited for. CPU-minutes differ about
+2.2 times between the machines that run CI for the same tree: 857b05b printed 214.1 on one and 471.4 on an
+older 8-core machine. The runs of this section are on the older kind. The conversion bench of 857b05b at
+tt_27C_1v80 in the low-power range took 743 s of CPU here, against 338 s on the faster kind, so figures are
+compared with 471.4 and scaled by 214.1/471.4 where they are given for the faster kind.
 
-| Part | Runs | Budget (CPU-min) | Measured (CPU-min) |
-|---|---|---|---|
-| conv | 10 | 52 | 59.5 |
-| model | 10 | 14 | 43.8 |
-| pattern | 6 | 32 | 36.4 |
-| trim | 40 | 15 | 28.3 |
-| bitline, clamp_loop, bias_loop | 30 | 13 | 14.9 |
-| strongarm | 30 | 7 | 7.0 |
-| gain | 40 | 6 | 6.4 |
-| startup, drift | 20 | 5 | 4.8 |
-| flow, logic | 2 | 2 | 1.2 |
-| planted faults of the column | 3 | 6 | 8.0 (run at 4dd5ea9) |
-| column_core configuration (DRC, LVS, extraction, core_bitline) | 10 | 6 | 6.7 |
-| synthesis, layout, unit tests | | 1 | under 1 |
-| standby and mode decks (not built yet) | | 40 | |
-| whole run | | 199 | 216.7 |
+On a clean clone of 8a2566e with an empty HOME, `.ci/run` printed 369.2 CPU-minutes (50 minutes on 8
+cores), against 471.4 for 857b05b on the same kind of machine. Scaled, that is about 167.7 on the faster
+kind, under the 200 and over the 165 aimed at. Each bench's share below is summed from the start and end of
+its runs in that run, one ngspice a core, so it is close to its CPU time.
 
-The model and trim budgets assume two changes of the locked rows that the conv and trim benches would serve
-(doc/design_notes.md, Simulation time): the model's agreement read from the conv bench's own conversions of 0, 8
-and 16 products (about 30 CPU-minutes), and the trimmed ratio of both ranges read from one trim run a sample
-(about 13). With both the whole would take 165 to 174 CPU-minutes, under 200 but without the 40 kept for the
-standby and mode decks. The conv and pattern budgets hold about 12 CPU-minutes that no lever found so far takes
-off. A later clock start and operating points without direct Newton take about 2 of them off, and the operating
-points of the clamp loop, gain and bitline decks about 3.5 CPU-minutes of their own benches, both estimated from
-iteration and time-point counts (doc/design_notes.md, Operating points and clock start). Before this work CI
-took about 308 CPU-minutes (design review, D4), and the column's configuration alone 271.5 on a shared machine
-(run of 06ef602).
+| Part | Runs | Measured here (CPU-min) | Scaled to the faster kind | 6d3032a on the faster kind |
+|---|---|---|---|---|
+| conv (transistors and the model's block decks) | 10 | 155.3 | 70.5 | 103.3 (conv 59.5, model 43.8) |
+| pattern | 6 | 81.7 | 37.1 | 36.4 |
+| trim | 20 | 29.9 | 13.6 | 28.3 (40 runs) |
+| bitline, clamp_loop, bias_loop | 30 | 29.2 | 13.3 | 14.9 |
+| strongarm (offset samples in both ranges) | 50 | 17.7 | 8.0 | 7.0 |
+| gain | 40 | 10.1 | 4.6 | 6.4 |
+| startup, drift | 20 | 9.5 | 4.3 | 4.8 |
+| flow, logic | 2 | 2.0 | 0.9 | 1.2 |
+| planted faults of the column | 3 | 18.4 | 8.4 | 8.0 (run at 4dd5ea9) |
+| column_core configuration, synthesis, layout, unit tests | | 15.4 | 7.0 | 7.7 |
+| whole run, printed by .ci/run | | 369.2 | 167.7 | 216.7 |
 
-The whole-column decks (conv, pattern and the model's transistor run) take about 130 of the 217 CPU-minutes.
-About half of a whole-column run's transient goes into the synthesised sequencer's 935 transistors, which
-switch at every clock edge and whose clock edges set most of the time points. Parsing its 86 kit cells takes
-about 3 s of each run, and the operating point 7 to 17 s (doc/design_notes.md, Where a whole-column run
-spends its time).
+The conv bench's transistor runs and block decks together take 31 % less than the conv and model benches
+did, and the trim bench half of what it did, as the shared runs intended. The block decks' own operating
+points without direct Newton, and a clock that starts after the first write in the conv and pattern decks,
+take off about 5.5 CPU-minutes on the faster kind, estimated from iteration and time-point counts
+(doc/design_notes.md, Operating points and clock start). The comparator's offset row now runs its 20 samples
+in both ranges, and its planted fault with it. Three attempts are recorded. The first CI run with the shared
+runs, the levers, the new comparator, the activation latches and their deck (3aea234) printed 494.3 here
+(about 224.5 scaled), because the latches added about 18 % to every whole-column run and the deck six runs
+of 0.6 of a conv run each. It failed code_error, and the latches and their deck were taken out. The run at
+8a2566e above is the second. The third is the list of levers that did not help, in doc/design_notes.md
+(Simulation time, Failures met): device bypass, DC sweeps of the ratio deck, sources altered in place, and
+noopiter in the drift deck. No row, corner, range, sample, conversion or planted fault was removed.
+
+The whole-column decks (conv and pattern) take about 237 of the 369.2 CPU-minutes here. About half of a
+whole-column run's transient goes into the synthesised sequencer's 935 transistors, which switch at every
+clock edge and whose clock edges set most of the time points. Parsing its 86 kit cells takes about 3 s of
+each run, and the operating point 7 to 17 s (doc/design_notes.md, Where a whole-column run spends its time).
+The next cut to reach 165 must come from there.
 
 ## Model
 
@@ -208,7 +222,7 @@ with one corner loaded in each openroad session.
 | setup_slack_ns | at least 0 | 4.450 ns | slow, the falling-edge register can_cut to the can_en output |
 | hold_slack_ns | at least 0 | 0.234 ns | fast, done to rst_int |
 
-These come from the flow bench of the CI run at 6d3032a (69 s). The falling-edge register of the cancel window
+These come from the flow bench of the CI run at 8a2566e (about 2 minutes on the older kind of machine). The falling-edge register of the cancel window
 launches half a clock late, so its path to the can_en output holds the least setup slack. LVS of the routed
 block is not run, and none is claimed.
 
@@ -218,7 +232,7 @@ two netlists share neither cells nor instance names, and no equivalence check be
 before the cancel window's falling-edge register, the routed block was 52.4 um square at 48 % utilisation and
 6_final.v held 96 cells, 19 of them added by the flow (14 clkdlybuf4s15_1 port buffers, three clkbuf_8 and a
 clkinv_1 load in the clock tree, and a buf_2 on the reset net), with 28 tap cells and 224 fill cells beside
-them. Those counts were not taken again at 6d3032a.
+them. Those counts were not taken again at 6d3032a or 8a2566e.
 
 ## Tools
 

@@ -28,7 +28,7 @@ iref -> replica_bias (range) -> vb -+-> 16 bit cells + keep-alive -> bl -> colum
 | start | input | starts a conversion when high at a rising clock edge, for one clock |
 | range | input | high for the fast range, low for the low-power range |
 | trim[3:0] | input | mirror gain trim, about 1.1 % a step |
-| act[15:0] | input | activations, to be held from start to the end of integration |
+| act[15:0] | input | activations, held from the clock before start until done |
 | wl[15:0], wdata, wen | input | write port, one wordline at a time, writes wdata while wen is high |
 | iref | analog | bias current, drawn out of the pin |
 | vth | analog | comparator threshold and integrator reset level |
@@ -53,13 +53,27 @@ A conversion takes 6 clocks of reset, 16 of integration, up to 35 of de-integrat
 code. Full scale therefore takes 56 clocks (1.12 us in the fast range, 4.48 us in the low-power range).
 The weights are written through the write port before the conversion and are kept by the bit cells.
 
+The activations drive the cells' activation switches directly. A cell that turns off during de-integration
+takes charge from vb, which the reference stacks share: with all sixteen activations dropped four clocks
+into de-integration at tt_27C_1v80 in the fast range, vint ended 0.36 count high (act_hold deck on a
+scratch copy of the column with the activation pins wired straight to the cells, drawn core extracted). A
+write flips a weight switch in the same way. act and the write port must therefore be held for the whole
+conversion.
+
+| Signal | Timing |
+|---|---|
+| start | high at one rising edge (E0), for one clock, while no conversion runs |
+| act[15:0] | stable from the rising edge before E0 until done, free between done and the next start |
+| wl[15:0], wdata, wen | a write only between done and the next start |
+| code[5:0], done | code valid while done is high, and held until the next start |
+
 ## Characteristics
 
 The characteristics table is in [datasheet_table.md](datasheet_table.md). It gives for every row of the
 sign-off its least, typical (tt_27C_1v80) and greatest value over the five corners (tt_27C_1v80, ss_n40C_1v62,
 ff_125C_1v98, sf_n40C_1v62, fs_125C_1v62), in each range where the row runs both. `scripts/datasheet.py`
 (`make datasheet`) writes it and draws the plots below from the run folder of `signoff run
-signoff/cim_column.toml`. The present table and plots come from that run at commit 6d3032a, made by
+signoff/cim_column.toml`. The present table and plots come from that run at commit 8a2566e, made by
 `bash .ci/run` on a clean clone, which ended SIGNOFF PASS.
 
 In that run column_core is simulated from its drawn layout, extracted with capacitance only by Magic, and every
@@ -74,12 +88,12 @@ whose parameters the same run simulated at each corner.
 |---|---|---|---|---|
 | Code error at 0, 1, 8, 15, 16 products (trim 7), count | 0 | 0 | 0 | transistors |
 | Conversion time, full scale, fast / low power, us | 1.120 / 4.480 | 1.120 / 4.480 | 1.121 / 4.481 | transistors |
-| Supply current at full activity, fast / low power, uA | 70.1 / 19.8 | 72.8 / 20.4 | 81.8 / 26.3 | transistors, conv bench |
+| Supply current at full activity, fast / low power, uA | 72.1 / 20.4 | 75.3 / 21.2 | 85.0 / 27.3 | transistors, conv bench |
 | Energy of a full-scale conversion, fast / low power, pJ | | 146.8 / 164.7 | | transistors, energy bench, typical only |
 | Ratio error before trim, mean ± 3 sigma of 20 samples, % | -4.85 | +0.19 (fast mean) | +5.30 | typical, both ranges |
-| Ratio error after the model's trim, mean ± 3 sigma of 20 samples, % | -1.34 | -0.23 (fast mean) | +0.95 | model trim, transistor ratio, typical, both ranges |
+| Ratio error after the model's trim, mean ± 3 sigma of 20 samples, % | -1.45 | -0.07 (fast mean) | +1.34 | model trim, transistor ratio, typical, both ranges |
 | Model code against the transistors, count | 0 | 0 | 0 | model against transistors |
-| Noise over the integration window, count rms | 0.022 | 0.025 (fast), 0.022 (low power) | 0.025 | .noise estimate, model bench |
+| Noise over the integration window, count rms | 0.022 | 0.025 (fast), 0.022 (low power) | 0.025 | .noise estimate, conv bench |
 
 ## Conversion transfer
 
@@ -89,38 +103,38 @@ The lines give the model's code for every sum of 0 to 16 products at each corner
 model finds in the fast range of that corner, and below them the distance of 2k·g + b from the middle of code
 2k's bin. Below 0.5 every sum reads exactly. The circles are the transistor codes of the conv bench for 1, 16,
 0, 15 and 8 products at trim 7. The transfer comes from `make records` on the block figures of the run at
-6d3032a (build/model/transfer.csv). The model reads every sum exactly at every corner in both ranges but one:
+8a2566e (build/model/transfer.csv). The model reads every sum exactly at every corner in both ranges but one:
 at ss_n40C_1v62 in the low-power range its trim is one step lower (6) than at typical, and 16 products read
 31 there (INL 0.53 count, a stretch row). With trim 7, as in the conv bench, the transistors read every sum
 exactly at every corner in both ranges, full scale included.
 
 Over 1,000 mismatch draws at each corner in both ranges, each draw trimmed on the model at typical in the fast
-range (`make records`, ratio sigma 1.60 % and comparator sigma 1.49 mV from the run's 20-sample benches, noise
-as estimated), every part reads every sum within one count, at every corner in both ranges. Between 588 and 985
+range (`make records`, ratio sigma 1.60 % and comparator sigma 1.31 mV from the run's 20-sample benches, noise
+as estimated), every part reads every sum within one count, at every corner in both ranges. Between 615 and 984
 of the 1,000 parts read all five sums exactly at a corner and range.
 
 ## Trim
 
 ![Column-to-reference ratio against trim setting](plots/trim.png)
 
-Each trim step adds about 1.08 % to the column-to-reference ratio (model bench, ratio sweep on the drawn
-core, bias and mirror, every corner and range of the run at 6d3032a). The trim is found once, in the fast
+Each trim step adds about 1.08 % to the column-to-reference ratio (model part of the conv bench, ratio sweep on the drawn
+core, bias and mirror, every corner and range of the run at 8a2566e). The trim is found once, in the fast
 range, as the lowest setting whose modelled all-ones conversion reads 32, and the same setting serves the
-low-power range. Over 20 mismatch samples at typical the model's setting ran from 4 to 9, and the transistor
-ratio error at that setting was -0.82 to +0.40 % in the fast range and -0.71 to +0.63 % in the low-power range
-(trim bench).
+low-power range. Over 20 mismatch samples at typical the model's setting ran from 5 to 9, and the transistor
+ratio error at that setting was -0.92 to +0.66 % in the fast range and -0.71 to +0.77 % in the low-power range
+(trim bench, one run a sample that reads both ranges).
 
 The gain drifts from -40 to 125 C at fixed trim by +0.06 to +0.36 % on the nominal devices (drift bench,
 transistors). A trimmed part also keeps the mismatch part of its ratio error, which the trim holds fixed while
 gm/I moves it as 1/T. Over the 20 samples of the gain bench this adds -1.22 to +1.52 % from -40 to 125 C, so
-the worst sample drifts by +1.88 % (model, `make records` on the run at 6d3032a).
+the worst sample drifts by +1.88 % (model, `make records` on the run at 8a2566e).
 
 ## Noise
 
 The noise of cells, clamp and mirror is a .noise estimate, because ngspice has no periodic noise analysis.
 The column's output current density is integrated over the 16-clock integration window, and comes to 0.022
-to 0.025 count rms at every corner (model bench, run at 6d3032a). It is far below the comparator's offset
-(1.49 mV sigma, 0.07 count).
+to 0.025 count rms at every corner (conv bench, run at 8a2566e). It is far below the comparator's offset
+(1.31 mV sigma, 0.07 count).
 
 ## Bitline regulation
 
@@ -128,7 +142,7 @@ to 0.025 count rms at every corner (model bench, run at 6d3032a). It is far belo
 
 The bitline moves from its 8-cell value by at most 1.1 mV over 1 to 16 active cells at every corner, in both
 ranges (limit 10 mV). It sits between 282 mV (ff_125C_1v98) and 462 mV (ss_n40C_1v62). From the run at
-6d3032a, bitline bench, column_core extracted.
+8a2566e, bitline bench, column_core extracted.
 
 ## Clamp loop
 
@@ -136,7 +150,7 @@ ranges (limit 10 mV). It sits between 282 mV (ff_125C_1v98) and 462 mV (ss_n40C_
 
 The clamp's loop gain is broken at the cascode gate and shown with 1 and 16 active cells at every corner.
 Unity gain falls between 5.4 and 8.8 MHz. The phase margin is 70.0 to 82.3 degrees over 1 to 16 cells and at
-least 61.4 degrees at zero products (keep-alive alone, ff_125C_1v98, low power). From the run at 6d3032a,
+least 61.4 degrees at zero products (keep-alive alone, ff_125C_1v98, low power). From the run at 8a2566e,
 clamp_loop bench, column_core extracted.
 
 ## Supply current
@@ -144,10 +158,10 @@ clamp_loop bench, column_core extracted.
 ![Supply current at every corner, and over one conversion](plots/supply.png)
 
 The left plot gives the mean supply current over the full-scale conversion (16 active products) at each
-corner, sequencer and comparator included. At tt_27C_1v80 it is 72.8 uA in the fast range and 20.4 uA in the
-low-power range, and the highest is at ff_125C_1v98 (81.8 and 26.3 uA). The right plot shows the current
+corner, sequencer and comparator included. At tt_27C_1v80 it is 75.3 uA in the fast range and 21.2 uA in the
+low-power range, and the highest is at ff_125C_1v98 (85.0 and 27.3 uA). The right plot shows the current
 averaged over each clock of that conversion at tt_27C_1v80. The peaks at clocks 6 and 22 fall on the phase
-edges. From the run at 6d3032a, conv bench, column_core extracted.
+edges. From the run at 8a2566e, conv bench, column_core extracted.
 
 ## Energy
 
@@ -167,14 +181,17 @@ bench, `make energy` on the circuits of 6d3032a, column_core extracted, every ot
 | whole column | 146.8 | 164.7 |
 
 The mirror carries the column current for the whole conversion in both ranges, the sequencer spends about
-0.47 pJ a clock, and the comparator's preamplifier draws a sixth of its fast-range current in the low-power
-range. The clamp amplifiers in column_core draw the same 1.5 uA in both ranges.
+0.47 pJ a clock. The table is the comparator of 6d3032a. The present comparator, with larger pairs and a
+low-power tail of a fifth of its fast-range current, takes 23.0 pJ fast and 23.8 pJ low power on its own
+supply (energy bench at 3aea234, whose other difference, the activation latches since taken out, sits on the
+sequencer's supply). With the other blocks as in the table, a full-scale conversion comes to about 151.3 and
+170.7 pJ, an estimate from the two runs. The clamp amplifiers in column_core draw the same 1.5 uA in both ranges.
 
 ## Sequencer
 
 The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`) with a 20 ns clock. The routed
 block has no violation, and its worst slack with 5 % derates is +4.45 ns for setup (slow corner) and
-+0.23 ns for hold (fast corner), from the flow bench of the run at 6d3032a. The column's decks simulate the
++0.23 ns for hold (fast corner), from the flow bench of the run at 8a2566e. The column's decks simulate the
 synthesis netlist, as the README explains (Sequencer flow), and no LVS of the routed block is claimed.
 
 ## Core layout

@@ -876,6 +876,35 @@ Our own comparator_offset row holds with little room: −4.95 to +3.99 mV (mean 
 ±5 mV. The loads of 90 kOhm give the preamplifier a gain near 8 in place of 12, so the latch's own offset
 weighs more. Longer loads would raise the lag and b at ss fast with it.
 
+### Offset table on the present comparator
+
+Taken again with the comparator of larger pairs (Input offset in both ranges, above). Start, keep,
+de-integration, B and the count come from `signoff sim signoff/cim_column.toml offset --corner C --at
+fast=0,1` on the tree of e1d3a9f, drawn core extracted and every other block from its schematic. That tree
+still held the activation latches, which the offset deck's steady activations do not exercise. The lag is
+the strongarm bench's at each corner (schematic), b is B plus the lag in counts, and the model's b and g at
+trim 7 and the conv codes (sums 1, 16, 0, 15 and 8) come from the conv bench of the CI run at 8a2566e.
+
+| Corner | Range | Start | Keep | De-integration | B | Count (mV) | Lag (mV) | b | Model b | Model g | Conv codes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | fast | -0.03 | 0.43 | +0.11 | 0.51 | 19.5 | 3.10 | 0.67 | 0.64 | 0.9864 | 2 32 0 30 16 |
+| tt_27C_1v80 | low power | -0.02 | 0.42 | +0.05 | 0.45 | 19.6 | 3.80 | 0.65 | 0.65 | 0.9852 | 2 32 0 30 16 |
+| ss_n40C_1v62 | fast | +0.02 | 0.43 | +0.13 | 0.59 | 17.3 | 2.96 | 0.76 | 0.69 | 0.9925 | 2 32 0 30 16 |
+| ss_n40C_1v62 | low power | +0.02 | 0.43 | +0.05 | 0.49 | 17.4 | 4.03 | 0.72 | 0.70 | 0.9883 | 2 32 0 30 16 |
+| ff_125C_1v98 | fast | -0.05 | 0.44 | +0.13 | 0.51 | 22.2 | 3.34 | 0.66 | 0.65 | 0.9850 | 2 32 0 30 16 |
+| ff_125C_1v98 | low power | -0.04 | 0.43 | +0.08 | 0.46 | 22.9 | 3.92 | 0.63 | 0.63 | 0.9848 | 2 32 0 30 16 |
+| sf_n40C_1v62 | fast | -0.03 | 0.43 | +0.13 | 0.54 | 19.2 | 2.73 | 0.68 | 0.67 | 0.9886 | 2 32 0 30 16 |
+| sf_n40C_1v62 | low power | -0.02 | 0.42 | +0.05 | 0.46 | 19.4 | 3.44 | 0.63 | 0.65 | 0.9852 | 2 32 0 30 16 |
+| fs_125C_1v62 | fast | -0.05 | 0.44 | +0.14 | 0.53 | 19.4 | 3.69 | 0.72 | 0.69 | 0.9808 | 2 32 0 30 16 |
+| fs_125C_1v62 | low power | -0.05 | 0.43 | +0.07 | 0.46 | 20.2 | 4.51 | 0.68 | 0.67 | 0.9838 | 2 32 0 30 16 |
+
+Every conv code reads exactly at every corner in both ranges, full scale included. b lies within 0.63 to
+0.76 count and within 0.05 count of the other range at every corner, and the model's b follows it within
+0.07 count (ss_n40C_1v62 fast, where the model's κ is highest). It passes 0.75 at ss_n40C_1v62 in the fast
+range, as before. The model's g rises 0.4 to 0.8 % at the cold corners, which is why its trim there is 6
+(conv bench, trim = 6 at ss_n40C_1v62 in both ranges) and why the model's INL reads 0.53 count at
+ss_n40C_1v62 in the low-power range, the stretch row's one miss.
+
 ### Records
 
 `make records` on the block figures of the CI run at 6d3032a, seed 20261225, model only. Over 1,000 mismatch
@@ -1165,3 +1194,62 @@ deck's time.
   stretch with a full-scale conversion, because the slots moved, and suggested a slower circuit. Only whole
   runs compare.
 
+### Open after the shared runs
+
+- **First pattern conversion in the low-power range.** In the CI run at 8a2566e the pattern bench's first
+  conversion (14 expected) read 15 at tt_27C_1v80 in the low-power range, inside the one count of
+  function_typical. Every other pattern and conv code read exactly at every corner in both ranges. The same
+  deck read exactly at 6d3032a. Two changes since then touch that conversion: the clock starts after the
+  first write (one clock edge before the first start in the low-power range), and the comparator has larger
+  pairs and a fifth of its fast-range tail in the low-power range. The runs that checked the clock start read the
+  pattern deck at tt_27C_1v80 in the fast range only. Neither has been run alone on the pattern deck in the
+  low-power range yet.
+- **CPU.** `bash .ci/run` at 8a2566e printed 369.2 CPU-minutes on the older kind of machine (README, Run
+  time), about 167.7 on the faster kind, over the 165 aimed at.
+
+## Activation latches, not kept
+
+A cell that turns off during de-integration takes charge from vb, which the reference stacks share (design
+review, E1). We built sixteen kit latches into the sequencer to hold act[15:0] from the first integration
+clock until done, ran them through a whole CI run, and took them out again because a conversion failed at
+one corner. The column converts with the activation pins wired straight to the cells, as before, and the
+datasheet requires act to be held from the clock before start until done.
+
+What was built (commits 0fef940 to 0d8b087, merged as e1d3a9f and reverted by 8a2566e):
+
+- **Gate.** One flip-flop, act_open, set by rst_n, cleared on the rising edge that starts integration and set
+  again on the edge that raises done, gated sixteen `always_latch` bits that Yosys mapped to
+  sky130_fd_sc_hd__dlxtp_1 (with lpflow cells excluded from dfflibmap, which otherwise picked
+  lpflow_inputisolatch_1). The held outputs got no output buffers. build/sequencer.sp held 102 cells.
+- **RTL bench.** act changed on every falling edge in every phase, and act_held was checked to follow act
+  before integration and from done on and to hold in between. failures = 0 and unknowns = 0. Three
+  deliberate breaks (act passed straight through, the gate opened one clock late, the gate left out of the
+  reset list) gave 2258, 68, and 28 failures with 77 unknowns.
+- **Flow.** 0 violations, setup slack 2.789 ns (slow, a latch output timed from a modelled opening edge half
+  a clock late), hold slack 0.224 ns (fast), with the gate declared as a generated clock after CTS and act
+  held 3 ns past the closing edge in the SDC. 58.8 um square at 55 %, 146 cells in 6_final.v.
+- **Activations deck.** Four conversions with all sixteen activations on one source: 16 held, 16 dropped four
+  clocks into de-integration, 0 held, 0 raised four clocks into integration. With the latches, vint late in
+  de-integration differed from the held conversion by 0.0025 to 0.0142 count at the five corners in the fast
+  range and 0.0005 count at tt_27C_1v80 in the low-power range (`signoff sim` runs at a769942, drawn core
+  extracted). With the pins wired straight to the cells (a scratch copy), the drop read 0.359 count and vb
+  fell 25.1 mV at tt_27C_1v80 fast. In the CI run at 3aea234 both rows of the deck were met at every corner.
+- **CPU.** The latches added about 18 % to a whole-column run (conversion bench at tt_27C_1v80 fast, 667 s
+  against 787 s, one pair of runs on a loaded machine), and the deck's six runs took about 0.6 of a conv run
+  each.
+
+### Failure met
+
+- **Short integration at ss_n40C_1v62 in the low-power range.** In the CI run at 3aea234 (`bash .ci/run` on a
+  clean clone, 494.3 CPU-minutes, 67 minutes) the conv bench read 18 in place of 30 for 15 products at
+  ss_n40C_1v62 in the low-power range, and code_error failed there with every other row met. A `signoff sim`
+  run of the conversion bench at the same corner with vint and the sequencer's outputs saved gave the same
+  code. int_en was high for 9 clocks in place of 16 (clock edges 130 to 139, start sampled at 124), so the
+  integration timer stood 7 counts ahead at some edge of that conversion, and the code of 18 is a correct
+  count of that short integration. The other four conversions of the run, every conversion at the other
+  corners and ranges, and every pattern conversion read exactly. The timer's flip-flops and the latch gate
+  share no logic in the mapped netlist (act_open drives only its own next-state gate and the sixteen GATE
+  pins), the comparator is disabled during integration, and the time steps around the failing edges are
+  0.2 to 0.5 ns, so we have no cause yet. The same conversion read exactly with the synthesis of 857b05b
+  (CI runs at 6d3032a and earlier). The next attempt needs the timer's bits saved in that run, and a run of
+  the same netlist with a smaller largest step, to tell a circuit hazard from a numerical one.
