@@ -7,18 +7,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from model import bench, column  # noqa: E402
 from model.column import ModelError  # noqa: E402
 from test_model import ideal  # noqa: E402
-from test_readout import VDD, column_run  # noqa: E402
+from test_readout import VDD, column_run, write_run  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 RIGHT = [2, 32, 0, 30, 16]
-
-
-def write_wrdata(path, columns):
-    names = ["time", "v(clk)", "v(start)", "v(done)"] + [f"v(code{bit})" for bit in range(6)] + ["i(vsup)"]
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for index in range(len(columns["time"])):
-            handle.write(" ".join(f"{columns[name][index]:.6e}" for name in names) + "\n")
 
 
 class FakeCorner:
@@ -41,7 +33,7 @@ class FakeCorner:
             for code in self.codes:
                 slots.append((first, code + 24, code))
                 first += code + 28
-            write_wrdata(self.folder / "conv.dat", column_run(slots, clocks=first + 2, step=0.5e-9))
+            write_run(self.folder / "conv.dat", column_run(slots, clocks=first + 2, step=0.5e-9))
             return {"vint_max_v": 1.31, "vint_min_v": 0.681}
         if deck == "ratio_setting.sp":
             return dict(self.ratio)
