@@ -61,7 +61,10 @@ included, and so is every code of the pattern bench (six sums of a written patte
 one: its first conversion at tt_27C_1v80 in the low-power range read 15 for 14, inside the one count of the
 row. That deck read exactly there at 6d3032a. Since then its clock starts after the first write, one clock
 before the first start in the low-power range, and the comparator has larger pairs. Which of the two moves
-the first conversion is not found yet (doc/design_notes.md, Open after the shared runs). The conversion's
+it was found after that run: on a copy with the clock running from 0, the present
+comparator read 26 for 18 on the fourth conversion, and the comparator of 857b05b read every code exactly with
+the late clock start (doc/design_notes.md, Open after the shared runs). The comparator of larger pairs
+therefore misses decisions in the low-power range and must be mended before anything is built on it. The conversion's
 offset b is 0.63 to 0.76 count, within 0.05 count between the ranges at each corner (doc/design_notes.md,
 Offset table on the present comparator). Supply current is measured over the full-scale conversion,
 sequencer and comparator included. The comparator's larger latch pair raises it from 72.8 to 75.3 uA in the

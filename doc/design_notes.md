@@ -1201,9 +1201,14 @@ deck's time.
   function_typical. Every other pattern and conv code read exactly at every corner in both ranges. The same
   deck read exactly at 6d3032a. Two changes since then touch that conversion: the clock starts after the
   first write (one clock edge before the first start in the low-power range), and the comparator has larger
-  pairs and a fifth of its fast-range tail in the low-power range. The runs that checked the clock start read the
-  pattern deck at tt_27C_1v80 in the fast range only. Neither has been run alone on the pattern deck in the
-  low-power range yet.
+  pairs and a fifth of its fast-range tail in the low-power range. Two `signoff sim ... pattern --corner
+  tt_27C_1v80 --at fast=0` runs on copies of f16881b split them. With the comparator of 857b05b and the late
+  clock start, every code read exactly. With the present comparator and the clock running from 0 as before,
+  the first conversion read 14 but the fourth read 26 for 18. So the comparator of larger pairs misses
+  decisions in the low-power range, and the clock start only moves which conversion it hits. Its lag and
+  decision benches did not show this. This is the first thing to mend: the comparator must go back to the
+  sizes of 857b05b or be redesigned and shown on the pattern deck in the low-power range with the clock
+  running from 0, which is how the chip clocks it.
 - **CPU.** `bash .ci/run` at 8a2566e printed 369.2 CPU-minutes on the older kind of machine (README, Run
   time), about 167.7 on the faster kind, over the 165 aimed at.
 
