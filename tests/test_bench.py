@@ -9,7 +9,6 @@ from model.column import ModelError  # noqa: E402
 from test_model import ideal  # noqa: E402
 from test_readout import VDD, column_run, write_run  # noqa: E402
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
 RIGHT = [2, 32, 0, 30, 16]
 
 
