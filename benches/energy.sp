@@ -16,15 +16,20 @@ vp_cmp vdd vdd_cmp 0
 vp_seq vdd vdd_seq 0
 xbias iref range vb vbp vcp vcn vdd_bias 0 replica_bias
 xcore col_cd col_amp col_amp ref_cd can_cd vb vb vbp vcn
-+ act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15
++ act_held0 act_held1 act_held2 act_held3 act_held4 act_held5 act_held6 act_held7
++ act_held8 act_held9 act_held10 act_held11 act_held12 act_held13 act_held14 act_held15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wbl wblb vdd_core 0 column_core
 xwrite wdata wen wbl wblb vdd_write 0 write_driver
 xmirror col_cd col_out vcp trim0 trim1 trim2 trim3 vdd_mirror 0 cascode_mirror
 xint col_out ref_cd can_cd vint vth rst_int int_en can_en deint_en vdd_int 0 integrator
 xcmp vint vth clk deint_en range vbp cmp vdd_cmp 0 strongarm
-xseq clk rst_n start cmp rst_int int_en can_en deint_en code0 code1 code2 code3 code4 code5 done vdd_seq 0
-+ sequencer
+xseq clk rst_n start cmp
++ act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15
++ rst_int int_en can_en deint_en code0 code1 code2 code3 code4 code5 done
++ act_held0 act_held1 act_held2 act_held3 act_held4 act_held5 act_held6 act_held7
++ act_held8 act_held9 act_held10 act_held11 act_held12 act_held13 act_held14 act_held15
++ vdd_seq 0 sequencer
 cw_col_cd col_cd 0 15f
 cw_col_out col_out 0 20f
 cw_ref_cd ref_cd 0 20f
@@ -36,6 +41,22 @@ cw_vbp vbp 0 30f
 cw_vcp vcp 0 20f
 cw_vcn vcn 0 20f
 cw_cmp cmp 0 5f
+cw_act_held0 act_held0 0 15f
+cw_act_held1 act_held1 0 15f
+cw_act_held2 act_held2 0 15f
+cw_act_held3 act_held3 0 15f
+cw_act_held4 act_held4 0 15f
+cw_act_held5 act_held5 0 15f
+cw_act_held6 act_held6 0 15f
+cw_act_held7 act_held7 0 15f
+cw_act_held8 act_held8 0 15f
+cw_act_held9 act_held9 0 15f
+cw_act_held10 act_held10 0 15f
+cw_act_held11 act_held11 0 15f
+cw_act_held12 act_held12 0 15f
+cw_act_held13 act_held13 0 15f
+cw_act_held14 act_held14 0 15f
+cw_act_held15 act_held15 0 15f
 
 * OUTPUT LOADS
 cload0 code0 0 22f

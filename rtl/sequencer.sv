@@ -2,16 +2,18 @@
 `timescale 1ns / 1ps
 
 module sequencer (
-    input  logic       clk,
-    input  logic       rst_n,     // asynchronous, active low
-    input  logic       start,
-    input  logic       cmp,       // comparator, high while the integrator is above vth
-    output logic       rst_int,
-    output logic       int_en,
-    output logic       can_en,
-    output logic       deint_en,
-    output logic [5:0] code,
-    output logic       done
+    input  logic        clk,
+    input  logic        rst_n,     // asynchronous, active low
+    input  logic        start,
+    input  logic        cmp,       // comparator, high while the integrator is above vth
+    input  logic [15:0] act,
+    output logic        rst_int,
+    output logic        int_en,
+    output logic        can_en,
+    output logic        deint_en,
+    output logic [5:0]  code,
+    output logic        done,
+    output logic [15:0] act_held   // activations as the cells see them
 );
 
   localparam logic [3:0] RESET_LOAD = 4'd10;   // 6 clocks to the wrap at 15
@@ -23,6 +25,7 @@ module sequencer (
   logic       cmp_sampled;
   logic       can_run;    // cancel window in whole clocks
   logic       can_cut;    // last half clock of the window
+  logic       act_open;   // latch gate, high while act_held follows act
 
   logic idle;
   logic timer_end;
@@ -61,6 +64,7 @@ module sequencer (
       done     <= 1'b0;
       strobed  <= 1'b0;
       timer    <= 4'd0;
+      act_open <= 1'b1;
     end else begin
       done <= 1'b0;
 
@@ -75,6 +79,7 @@ module sequencer (
         settling <= 1'b0;
         rst_int  <= 1'b0;
         int_en   <= 1'b1;
+        act_open <= 1'b0;
       end
 
       // The cancel stack runs from the third integration clock to the middle of the fifteenth,
@@ -98,10 +103,19 @@ module sequencer (
         deint_en <= 1'b0;
         strobed  <= 1'b0;
         done     <= 1'b1;
+        act_open <= 1'b1;
       end
 
       if (done) rst_int <= 1'b1;
     end
+  end
+
+  // ACTIVATION LATCHES
+  // A cell that turns off during de-integration pulls charge from vb, which the reference stacks
+  // share, so the activations are held from the first integration clock until done. The gate is
+  // a single flip-flop, to avoid a glitch from decoded phase bits.
+  always_latch begin
+    if (act_open) act_held = act;
   end
 
   // COUNTER

@@ -3,9 +3,15 @@ import json
 import re
 import sys
 
-PORTS = ["clk", "rst_n", "start", "cmp", "rst_int", "int_en", "can_en", "deint_en",
-         "code0", "code1", "code2", "code3", "code4", "code5", "done", "vdd", "vss"]
+PORTS = (["clk", "rst_n", "start", "cmp"] + [f"act{index}" for index in range(16)]
+         + ["rst_int", "int_en", "can_en", "deint_en", "code0", "code1", "code2", "code3", "code4", "code5", "done"]
+         + [f"act_held{index}" for index in range(16)] + ["vdd", "vss"])
 OUTPUT_BUFFER = "sky130_fd_sc_hd__buf_2"
+
+# The held activations stay unbuffered. Each drives one minimum read-stack gate and about 15 fF of
+# wire, which the latch's own output stage drives in well under a nanosecond, and 16 more buffers
+# would add their transistors to every whole-column deck.
+UNBUFFERED = {"act_held"}
 POWER = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
 
 
@@ -29,7 +35,7 @@ def buffer_outputs(source, target):
     used = [bit for net in module["netnames"].values() for bit in net["bits"] if isinstance(bit, int)]
     next_bit = max(used) + 1
     for name, port in module["ports"].items():
-        if port["direction"] != "output":
+        if port["direction"] != "output" or name in UNBUFFERED:
             continue
         for index, bit in enumerate(port["bits"]):
             if not isinstance(bit, int):

@@ -19,7 +19,7 @@ trap 'rm -rf "$WORK"' EXIT
 yosys -q -l "$BUILD/sequencer_synth.log" -p "
   read_verilog -sv $ROOT/rtl/sequencer.sv
   synth -top sequencer -flatten
-  dfflibmap -liberty $LIBERTY
+  dfflibmap -liberty $LIBERTY -dont_use sky130_fd_sc_hd__lpflow_*
   abc -liberty $LIBERTY -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*
   opt_clean -purge
   hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO

@@ -11,18 +11,20 @@ module sequencer_reset_tb;
   logic       cmp = 1'b0;
   logic       rst_int, int_en, can_en, deint_en, done;
   logic [5:0] code;
+  logic [15:0] act = 16'h0000;
+  logic [15:0] act_held;
 
   sequencer dut (
-      .clk(clk), .rst_n(rst_n), .start(start), .cmp(cmp),
+      .clk(clk), .rst_n(rst_n), .start(start), .cmp(cmp), .act(act),
       .rst_int(rst_int), .int_en(int_en), .can_en(can_en), .deint_en(deint_en),
-      .code(code), .done(done)
+      .code(code), .done(done), .act_held(act_held)
   );
 
   always #(PERIOD / 2) clk = ~clk;
 
   // Icarus misreads $isunknown on a concatenation, so the outputs are gathered in one vector.
-  logic [10:0] outputs;
-  assign outputs = {rst_int, int_en, can_en, deint_en, done, code};
+  logic [26:0] outputs;
+  assign outputs = {rst_int, int_en, can_en, deint_en, done, code, act_held};
 
   integer unknowns = 0;
   integer edges_checked = 0;
@@ -54,9 +56,11 @@ module sequencer_reset_tb;
     // power-up: inputs and state unknown until reset
     start = 1'bx;
     cmp = 1'bx;
+    act = 16'hxxxx;
     #(PERIOD * 1.3);
     start = 1'b0;
     cmp = 1'b0;
+    act = 16'hffff;
     apply_reset(PERIOD * 2.1);
 
     // a conversion with the comparator high for 12 strobes
@@ -66,13 +70,20 @@ module sequencer_reset_tb;
     @(negedge clk) cmp = 1'b0;
     repeat (10) @(negedge clk);
 
-    // reset in the middle of the next conversion, released between clock edges
+    // reset in the middle of the next conversion, released between clock edges, with act changed
+    // while the latches hold
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
     cmp = 1'b1;
-    repeat (25) @(negedge clk);
+    repeat (10) @(negedge clk);
+    act = 16'h5a3c;
+    repeat (15) @(negedge clk);
     #(PERIOD * 0.3);
     apply_reset(PERIOD * 0.4);
+    if (act_held !== act) begin
+      unknowns = unknowns + 1;
+      $display("latches not transparent after a reset in a conversion: act_held = %h", act_held);
+    end
     repeat (4) @(negedge clk);
     if (rst_int !== 1'b1 || int_en !== 1'b0 || deint_en !== 1'b0 || done !== 1'b0) begin
       unknowns = unknowns + 1;

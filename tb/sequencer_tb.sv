@@ -11,11 +11,13 @@ module sequencer_tb;
   logic       cmp = 1'b0;
   logic       rst_int, int_en, can_en, deint_en, done;
   logic [5:0] code;
+  logic [15:0] act = 16'hace1;
+  logic [15:0] act_held;
 
   sequencer dut (
-      .clk(clk), .rst_n(rst_n), .start(start), .cmp(cmp),
+      .clk(clk), .rst_n(rst_n), .start(start), .cmp(cmp), .act(act),
       .rst_int(rst_int), .int_en(int_en), .can_en(can_en), .deint_en(deint_en),
-      .code(code), .done(done)
+      .code(code), .done(done), .act_held(act_held)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -42,12 +44,17 @@ module sequencer_tb;
     if (!rst_int && can_en) vint = vint - 0.0625;
   end
 
+  // ACTIVATIONS
+  // act takes a new value on every falling edge, in every phase, from a 16-bit LFSR.
+  always @(negedge clk) act <= {act[14:0], act[15] ^ act[13] ^ act[12] ^ act[10]};
+
   // CHECKS
   integer failures = 0;
   integer edge_count = -1;
   integer finish_edge = 0;
   integer expected_code = 0;
   logic   running = 1'b0;
+  logic [15:0] act_captured;
 
   task automatic expect_outputs(input logic want_rst, input logic want_int, input logic want_can,
                                 input logic want_deint, input logic want_done);
@@ -73,10 +80,23 @@ module sequencer_tb;
     end
   end
 
+  task automatic expect_held(input logic [15:0] want, input string phase);
+    if (act_held !== want) begin
+      failures = failures + 1;
+      $display("edge E%0d: act_held = %h, expected %h (%s)", edge_count, act_held, want, phase);
+    end
+  endtask
+
+  // act_held must follow act before integration and from done on, and hold the value that act
+  // had at the first integration edge (E6) in between.
   always @(posedge clk) begin
     #(PERIOD / 4);
     if (running) begin
       edge_count = edge_count + 1;
+      if (edge_count == 6) act_captured = act;
+      if (edge_count < 6 || edge_count >= finish_edge) expect_held(act, "transparent");
+      else                                             expect_held(act_captured, "held");
+
       if (edge_count < 6)                 expect_outputs(1, 0, 0, 0, 0);
       else if (edge_count < 8)            expect_outputs(0, 1, 0, 0, 0);
       else if (edge_count < 21)           expect_outputs(0, 1, 1, 0, 0);
@@ -92,7 +112,7 @@ module sequencer_tb;
         expect_outputs(1, 0, 0, 0, 0);
         if (edge_count > finish_edge + 3) running = 1'b0;
       end
-    end
+    end else if (rst_n) expect_held(act, "idle");
   end
 
   // CONVERSION
