@@ -37,8 +37,8 @@ rref vth_source vth 200
 cref vth 0 100p
 
 * CLOCK AND CONTROL
-vclk clk_source 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk / 2 - tedge} {tclk})
-rclk clk_source clk 200
+.param tclk_on = 0
+.include $ROOT/benches/clock_pin.sp
 vrst rst_source 0 pwl(0 0 10n 0 {10n + tedge} {vdd}
 + {e0 + 34.25 * tclk} {vdd} {e0 + 34.25 * tclk + tedge} 0 {e0 + 35.25 * tclk} 0 {e0 + 35.25 * tclk + tedge} {vdd}
 + {e1 + 34.25 * tclk} {vdd} {e1 + 34.25 * tclk + tedge} 0 {e1 + 35.25 * tclk} 0 {e1 + 35.25 * tclk + tedge} {vdd})

@@ -15,9 +15,7 @@ rref vth_source vth 200
 cref vth 0 100p
 
 * CLOCK, RESET AND RANGE
-* The clock starts at tclk_on, which each deck sets, and keeps its phase from there on.
-vclk clk_source 0 pulse(0 {vdd} {tclk_on} {tedge} {tedge} {tclk / 2 - tedge} {tclk})
-rclk clk_source clk 200
+.include $ROOT/benches/clock_pin.sp
 vrst rst_source 0 pwl(0 0 10n 0 {10n + tedge} {vdd})
 rrst rst_source rst_n 1k
 vrange range_source 0 {fast * vdd}

@@ -32,8 +32,8 @@ rref vth_source vth 200
 cref vth 0 100p
 
 * CLOCK AND CONTROL
-vclk clk_source 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk / 2 - tedge} {tclk})
-rclk clk_source clk 200
+.param tclk_on = 0
+.include $ROOT/benches/clock_pin.sp
 vrst rst_source 0 pwl(0 0 10n 0 {10n + tedge} {vdd})
 rrst rst_source rst_n 1k
 vstart start_source 0 pwl(0 0

@@ -79,12 +79,28 @@ def mean(time, values, start, stop):
     return area / (stop - start)
 
 
+def stepped_edges(time, values, vdd):
+    """Start times of the steps that cross a whole edge, from under a tenth of vdd to over nine tenths or back."""
+    low, high = 0.1 * vdd, 0.9 * vdd
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if before < low and after > high or before > high and after < low:
+            found.append(time[index - 1])
+    return found
+
+
 # CONVERSIONS
 
 def conversions(columns, vdd, bits=6):
     """One (sampling edge, done edge, code) per conversion, in time order."""
     time = columns["time"]
     half = vdd / 2
+    # A time step that crosses a whole clock edge leaves every flip-flop's sample at that edge to a single
+    # implicit step, and ngspice has been seen to take such steps where it set no breakpoint at the edge's end.
+    stepped = stepped_edges(time, columns["v(clk)"], vdd)
+    if stepped:
+        raise ReadoutError(f"{len(stepped)} clock edges crossed in one time step, the first at {stepped[0]} s")
     clock_rises = crossings(time, columns["v(clk)"], half, True)
     start_rises = crossings(time, columns["v(start)"], half, True)
     done_rises = crossings(time, columns["v(done)"], half, True)

@@ -32,7 +32,8 @@ class FakeCorner:
             for code in self.codes:
                 slots.append((first, code + 24, code))
                 first += code + 28
-            write_run(self.folder / "conv.dat", column_run(slots, clocks=first + 2, step=0.5e-9))
+            # Steps shorter than the clock's 0.2 ns edges, as the readout needs a point inside each edge.
+            write_run(self.folder / "conv.dat", column_run(slots, clocks=first + 2, step=0.15e-9))
             return {"vint_max_v": 1.31, "vint_min_v": 0.681}
         if deck == "ratio_setting.sp":
             return dict(self.ratio)

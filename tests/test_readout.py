@@ -159,3 +159,28 @@ def test_command_line_fails_a_code_two_counts_off_in_either_order(monkeypatch, t
 def test_worst_error_needs_a_code_error():
     with pytest.raises(readout.ReadoutError):
         readout.worst_error(["tconv_us = 1.1"])
+
+
+def stepped_over(run, edge_time, ahead=0.0):
+    """The run with its time points inside one clock edge removed, so that one step crosses it."""
+    keep = [index for index, t in enumerate(run["time"]) if not edge_time - ahead < t < edge_time + EDGE]
+    return {name: [values[index] for index in keep] for name, values in run.items()}
+
+
+def test_a_clock_edge_crossed_in_one_step_fails_rising_or_falling():
+    run = column_run([(4, 10, 4)], clocks=20)
+    assert readout.stepped_edges(run["time"], run["v(clk)"], VDD) == []
+    rising = stepped_over(run, 7 * PERIOD)
+    falling = stepped_over(run, 9 * PERIOD + PERIOD / 2)
+    assert readout.stepped_edges(rising["time"], rising["v(clk)"], VDD) == [pytest.approx(7 * PERIOD)]
+    assert readout.stepped_edges(falling["time"], falling["v(clk)"], VDD) == [pytest.approx(9.5 * PERIOD)]
+    for bad in (rising, falling):
+        with pytest.raises(readout.ReadoutError, match="1 clock edges crossed in one time step"):
+            readout.conversions(bad, VDD)
+
+
+def test_steps_shorter_than_the_edge_pass():
+    # 0.15 ns steps on 0.2 ns edges: no step spans the 0.16 ns from a tenth to nine tenths of vdd.
+    run = column_run([(4, 10, 4)], clocks=20, step=0.15e-9)
+    assert readout.stepped_edges(run["time"], run["v(clk)"], VDD) == []
+    assert readout.conversions(run, VDD)[0][2] == 4
