@@ -1,11 +1,11 @@
 * CLOCK PIN
-* The chip's clock buffer, a kit clkbuf_4 on a supply of its own, drives the clock pin through 50 Ohm of
-* wiring, so the edges that the sequencer and comparator see are the buffer's. The buffer's input ramps
-* over a twentieth of a clock and starts rising at tclk_on, which each deck sets. No clock edge is then an
-* ideal source corner: ngspice has been seen to set no breakpoint at the end of a pulse source's rising
-* edge and to cross the whole 0.2 ns edge in one time step, which left flip-flops of the sequencer
-* unclocked (doc/design_notes.md, Clock edges crossed in one step).
-vclkdrv vdd_clock 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} {tclk_on} {tclk / 20} {tclk / 20} {tclk / 2 - tclk / 20} {tclk})
-xclkbuf clk_source 0 0 vdd_clock vdd_clock clk_buffer sky130_fd_sc_hd__clkbuf_4
-rclk clk_buffer clk 50
+* A repeating piecewise-linear source behind 200 Ohm, with 0.2 ns edges, rising first at tclk_on, which each
+* deck sets. Each period of the list runs from a quarter of a clock before a rising edge to the next such
+* point, so both edges lie inside a period. ngspice 45's pulse source starts each period with its rising
+* edge, and where the division of the time by the period rounds down it sets no breakpoint at the edge's
+* end; the next step then crossed the whole edge, and some of the sequencer's flip-flops missed that edge
+* (doc/design_notes.md, Clock edges crossed in one step).
+vclk clk_source 0 pwl(0 0 {tedge} {vdd} {tclk / 2} {vdd} {tclk / 2 + tedge} 0 {3 * tclk / 4} 0
++ {tclk} 0 {tclk + tedge} {vdd} {3 * tclk / 2} {vdd} {3 * tclk / 2 + tedge} 0 {7 * tclk / 4} 0
++ r={3 * tclk / 4} td={tclk_on})
+rclk clk_source clk 200

@@ -28,7 +28,7 @@ iref -> replica_bias (range) -> vb -+-> 16 bit cells + keep-alive -> bl -> colum
 | start | input | starts a conversion when high at a rising clock edge, for one clock |
 | range | input | high for the fast range, low for the low-power range |
 | trim[3:0] | input | mirror gain trim, about 1.1 % a step |
-| act[15:0] | input | activations, held from the clock before start until done |
+| act[15:0] | input | activations, latched in the sequencer from the start of integration until done |
 | wl[15:0], wdata, wen | input | write port, one wordline at a time, writes wdata while wen is high |
 | iref | analog | bias current, drawn out of the pin |
 | vth | analog | comparator threshold and integrator reset level |
@@ -53,17 +53,18 @@ A conversion takes 6 clocks of reset, 16 of integration, up to 35 of de-integrat
 code. Full scale therefore takes 56 clocks (1.12 us in the fast range, 4.48 us in the low-power range).
 The weights are written through the write port before the conversion and are kept by the bit cells.
 
-The activations drive the cells' activation switches directly. A cell that turns off during de-integration
-takes charge from vb, which the reference stacks share: with all sixteen activations dropped four clocks
-into de-integration at tt_27C_1v80 in the fast range, vint ended 0.36 count high (act_hold deck on a
-scratch copy of the column with the activation pins wired straight to the cells, drawn core extracted). A
-write flips a weight switch in the same way. act and the write port must therefore be held for the whole
-conversion.
+The sequencer passes act[15:0] to the cells through sixteen kit latches, which close on the rising edge that
+starts integration (E6, the sixth after start is sampled) and open again at done. The cells therefore see the
+same activations until the code is registered, and the pins may change once the latches have closed. A cell
+that turned off during de-integration would take charge from vb, which the reference stacks share: with all
+sixteen activations dropped four clocks into de-integration at tt_27C_1v80 in the fast range and the pins wired
+straight to the cells, vint ended 0.36 count high (act_hold deck on a scratch copy of the column, drawn core
+extracted). A write flips a weight switch in the same way, so it is allowed only while the column is idle.
 
 | Signal | Timing |
 |---|---|
 | start | high at one rising edge (E0), for one clock, while no conversion runs |
-| act[15:0] | stable from the rising edge before E0 until done, free between done and the next start |
+| act[15:0] | stable from the rising edge before E0 until 3 ns after E6, free at any other time |
 | wl[15:0], wdata, wen | a write only between done and the next start |
 | code[5:0], done | code valid while done is high, and held until the next start |
 
