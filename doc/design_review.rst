@@ -188,13 +188,13 @@ and both ranges of the trim from shared runs, with one case measured on the whol
        tt_27C_1v80 in the fast range, vb dipped 24.5 mV and vint ended 7.0 mV (0.35 count) high. The port
        table allowed such a change.
      - serious
-     - The datasheet now requires act to be held from the clock before start until done. Sixteen kit
-       latches in the sequencer, gated by one flip-flop set by reset, held act from the first integration
-       clock until done and met the activations deck's 0.05 count at every corner, but the conv bench then
-       read 18 for 30 at ss_n40C_1v62 in the low-power range, from an integration of 9 clocks, so they were
-       taken out again. Open, with the failure recorded.
-     - doc/datasheet.md timing table; doc/design_notes.md (Activation latches, not kept), CI run at
-       3aea234
+     - Sixteen kit latches in the sequencer hold act from the first integration clock until done. Their
+       gate is one flip-flop, set by reset. act must be stable only from the clock before start until
+       integration starts. A first CI run with them read 18 for 30 at ss_n40C_1v62 in the low-power
+       range; the cause was ngspice stepping over a clock edge, and the benches' clock now gives every
+       edge its time points (doc/design_notes.md, Clock edges crossed in one step).
+     - activations_held_fast and activations_held_low_power rows (act_hold bench), RTL bench, CI run
+       (README)
    * - E2
      - A write during a conversion flips a weight switch and disturbs vb in the same way, and during
        integration it also changes the product.
@@ -216,7 +216,6 @@ and both ranges of the trim from shared runs, with one case measured on the whol
        and a state left out of the reset list survives a reset. Every new port adds kit cells that every
        whole-column deck simulates.
      - moderate
-     - In the latches that were built and taken out, the gate was one flip-flop's output in the
-       asynchronous reset list, the held outputs had no buffers, and their cost was measured (about 18 %
-       of a whole-column run).
-     - RTL bench with deliberate breaks of the gate, doc/design_notes.md (Activation latches, not kept)
+     - The latches' gate is one flip-flop's output in the asynchronous reset list, the held outputs have
+       no buffers, and their cost was measured (about 18 % of a whole-column run).
+     - RTL bench with deliberate breaks of the gate, doc/design_notes.md (Activation latches)

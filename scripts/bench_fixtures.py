@@ -3,6 +3,7 @@
 import pathlib
 
 ROWS = 16
+CLOCKS = 320   # more than the longest deck's 278 clocks (pattern, fast range)
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 NOTE = "* Typed out by scripts/bench_fixtures.py; edit that script, not this file.\n"
 
@@ -22,7 +23,37 @@ def wordlines():
     return [f"rwl{row} wl_source wl{row} 1k" for row in range(ROWS)]
 
 
+def clock_corners():
+    """Corners of the clock's piecewise-linear list, four a clock, each a time and a level."""
+    corners = []
+    for k in range(CLOCKS):
+        start = f"tclk_on + {k} * tclk"
+        corners += [(f"{{{start}}}", "0"), (f"{{{start} + tedge}}", "{vdd}"),
+                    (f"{{{start} + tclk / 2}}", "{vdd}"), (f"{{{start} + tclk / 2 + tedge}}", "0")]
+    return corners
+
+
+def clock_pin():
+    lines = [
+        "* CLOCK PIN",
+        f"* {CLOCKS} clocks of 0.2 ns edges, the first rising at tclk_on, which each deck sets, behind 200 Ohm. The",
+        "* list names every corner: ngspice 45's periodic sources go wrong at their period boundaries, where",
+        "* the time over the period rounds down. The pulse source then set no breakpoint at the end of its",
+        "* rising edge, and the next step crossed the whole edge; a repeating list gave a spurious clock",
+        "* pulse at its boundary (doc/design_notes.md, Clock edges crossed in one step). After the last",
+        "* corner the clock stays low.",
+    ]
+    corners = [f"{time} {level}" for time, level in clock_corners()]
+    lines.append("vclk clk_source 0 pwl(" + corners[0])
+    for first in range(1, len(corners), 4):
+        lines.append("+ " + " ".join(corners[first:first + 4]))
+    lines[-1] += ")"
+    lines.append("rclk clk_source clk 200")
+    return lines
+
+
 FILES = {
+    "clock_pin.sp": clock_pin(),
     "latch_ones.sp": ["* LATCH STATES", "* All weights 1, held by the operating point that starts each short transient"]
     + [".ic " + line for line in latch("xcore.", 1)],
     "column_ones.sp": ["* LATCH STATES", "* All weights 1 from the start, so no write is simulated."]

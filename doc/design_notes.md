@@ -1198,27 +1198,19 @@ deck's time.
 
 - **First pattern conversion in the low-power range.** In the CI run at 8a2566e the pattern bench's first
   conversion (14 expected) read 15 at tt_27C_1v80 in the low-power range, inside the one count of
-  function_typical. Every other pattern and conv code read exactly at every corner in both ranges. The same
-  deck read exactly at 6d3032a. Two changes since then touch that conversion: the clock starts after the
-  first write (one clock edge before the first start in the low-power range), and the comparator has larger
-  pairs and a fifth of its fast-range tail in the low-power range. Two `signoff sim ... pattern --corner
-  tt_27C_1v80 --at fast=0` runs on copies of f16881b split them. With the comparator of 857b05b and the late
-  clock start, every code read exactly. With the present comparator and the clock running from 0 as before,
-  the first conversion read 14 but the fourth read 26 for 18. So the comparator of larger pairs misses
-  decisions in the low-power range, and the clock start only moves which conversion it hits. Its lag and
-  decision benches did not show this. This is the first thing to mend: the comparator must go back to the
-  sizes of 857b05b or be redesigned and shown on the pattern deck in the low-power range with the clock
-  running from 0, which is how the chip clocks it.
+  function_typical, and with the clock running from 0 the fourth read 26 for 18. We first blamed the
+  comparator of larger pairs. The cause was the simulator stepping over clock edges (Clock edges crossed in
+  one step, below), not the comparator.
 - **CPU.** `bash .ci/run` at 8a2566e printed 369.2 CPU-minutes on the older kind of machine (README, Run
   time), about 167.7 on the faster kind, over the 165 aimed at.
 
-## Activation latches, not kept
+## Activation latches
 
 A cell that turns off during de-integration takes charge from vb, which the reference stacks share (design
 review, E1). We built sixteen kit latches into the sequencer to hold act[15:0] from the first integration
 clock until done, ran them through a whole CI run, and took them out again because a conversion failed at
-one corner. The column converts with the activation pins wired straight to the cells, as before, and the
-datasheet requires act to be held from the clock before start until done.
+one corner. The failure came from the simulator stepping over a clock edge (Clock edges crossed in one step,
+below), and the latches are back, as first built.
 
 What was built (commits 0fef940 to 0d8b087, merged as e1d3a9f and reverted by 8a2566e):
 
@@ -1256,5 +1248,39 @@ What was built (commits 0fef940 to 0d8b087, merged as e1d3a9f and reverted by 8a
   share no logic in the mapped netlist (act_open drives only its own next-state gate and the sixteen GATE
   pins), the comparator is disabled during integration, and the time steps around the failing edges are
   0.2 to 0.5 ns, so we have no cause yet. The same conversion read exactly with the synthesis of 857b05b
-  (CI runs at 6d3032a and earlier). The next attempt needs the timer's bits saved in that run, and a run of
-  the same netlist with a smaller largest step, to tell a circuit hazard from a numerical one.
+  (CI runs at 6d3032a and earlier). A run of the same tree with the timer's bits saved showed the cause: at
+  the clock edge at 10400 ns one time step of 0.23 ns crossed the whole 0.2 ns edge, and the timer went from
+  15 to 7 in place of 0 (bits 0 to 2 did not toggle). The failing step was 0.2 to 0.5 ns, as written above,
+  but we had not compared it with the edge.
+
+## Clock edges crossed in one step
+
+Two failures of whole-column decks in the low-power range, the short integration with the activation latches
+(conv bench at ss_n40C_1v62, 18 read for 30) and the pattern deck's fourth conversion with the clock running
+from 0 (tt_27C_1v80, 26 read for 18), came from ngspice, not from the circuits.
+
+- **What was seen.** `signoff sim` runs of the two decks with the sequencer's and comparator's nodes saved (at
+  3aea234 and at a166c72 with the clock from 0). In the pattern run the comparator decided every strobe of
+  the fourth conversion rightly: vint crossed vth between strobes 18 and 19, and cmp fell at strobe 19. The
+  code register's bit 3 was wrong, 26 = 18 + 8. In the conv run the integration timer went from 15 to 7 in
+  place of 0 at the edge at 10400 ns. At both failing edges one time step of 0.21 to 0.30 ns took the clock
+  pin from 0 V to 1.58 to 1.76 V, across the whole 0.2 ns edge, and some flip-flops missed that edge. 9 of
+  the pattern run's 168 rising edges and 24 of the conv run's 177 were crossed so, and no falling edge.
+- **Cause.** The pulse source starts each period with its rising edge. Every crossed edge lies where the time
+  of the edge divided by the period, in double precision, rounds below the whole number of periods (a
+  Python check of the 168 edges of the pattern run: 38 such edges, the 9 crossed among them). There ngspice
+  set no breakpoint at the end of the rising edge, and its next step ran past the edge. The
+  truncation-error control did not stop the step: ngspice's default charge tolerance (10 fC) is larger than
+  the charge of a kit cell's internal node. A deck of the same pulse source into an RC alone crossed none
+  of its 195 edges over 16 us, so the rounding alone does not decide it.
+- **What did not serve.** A largest step of tclk/8.3 in place of tclk/8 left 1 of 168 edges crossed. A kit
+  clkbuf_4 driving the pin from a ramp of a twentieth of a clock did not help: its own output crossed 9 of
+  168 edges in one step of 1.1 to 1.3 ns, for the same reason. A charge tolerance of 1e-15 C or 1e-16 C
+  crossed none in the first 3.8 us of the pattern deck but took 1.6 and 2.4 times the CPU time (3 min 32 s
+  and 5 min 19 s against 2 min 13 s).
+- **Fix.** benches/clock_pin.sp, used by every deck with the column's clock (conv, pattern, energy, offset,
+  act_hold), makes the clock a repeating piecewise-linear source whose periods start a quarter of a clock
+  before each rising edge, where the clock is flat, so both edges lie inside a period. The same first 3.8 us
+  of the pattern deck then crossed no edge, with 2 or 3 time points inside every edge, in 2 min 5 s.
+- **Guard.** benches/readout.py fails a run in which any clock edge is crossed in one step (from under a tenth
+  of vdd to over nine tenths, or back), so such a run gives no code.
