@@ -1278,9 +1278,15 @@ from 0 (tt_27C_1v80, 26 read for 18), came from ngspice, not from the circuits.
   168 edges in one step of 1.1 to 1.3 ns, for the same reason. A charge tolerance of 1e-15 C or 1e-16 C
   crossed none in the first 3.8 us of the pattern deck but took 1.6 and 2.4 times the CPU time (3 min 32 s
   and 5 min 19 s against 2 min 13 s).
+- **A repeating list.** A piecewise-linear clock that repeats every clock from a quarter of a clock before each
+  rising edge, where the clock is flat, crossed no edge in the first 3.8 us of the pattern deck (2 or 3 time
+  points inside every edge, 2 min 5 s), but over the whole deck it put a spurious clock pulse at one period
+  boundary (4860 ns, 1.79 V at that one time point), and the sequencer started the second conversion's
+  de-integration a clock early, so it read 9 for 10. The guard below then failed the pattern and conv runs of
+  that tree at the same boundary.
 - **Fix.** benches/clock_pin.sp, used by every deck with the column's clock (conv, pattern, energy, offset,
-  act_hold), makes the clock a repeating piecewise-linear source whose periods start a quarter of a clock
-  before each rising edge, where the clock is flat, so both edges lie inside a period. The same first 3.8 us
-  of the pattern deck then crossed no edge, with 2 or 3 time points inside every edge, in 2 min 5 s.
+  act_hold), lists every corner of 320 clocks as an expression of tclk_on, tclk and tedge, so no period
+  arithmetic is left in the source. scripts/bench_fixtures.py types it out, and a unit test checks the
+  corners' times and levels and that the committed file matches the script.
 - **Guard.** benches/readout.py fails a run in which any clock edge is crossed in one step (from under a tenth
   of vdd to over nine tenths, or back), so such a run gives no code.
