@@ -191,10 +191,10 @@ and both ranges of the trim from shared runs, with one case measured on the whol
      - Sixteen kit latches in the sequencer hold act from the first integration clock until done. Their
        gate is one flip-flop, set by reset. act must be stable only from the clock before start until
        integration starts. A first CI run with them read 18 for 30 at ss_n40C_1v62 in the low-power
-       range; the cause was ngspice stepping over a clock edge, and the benches' clock now gives every
+       range. The cause was ngspice stepping over a clock edge, and the benches' clock now gives every
        edge its time points (doc/design_notes.md, Clock edges crossed in one step).
      - activations_held_fast and activations_held_low_power rows (act_hold bench), RTL bench, CI run
-       (README)
+       at f80bbba (README)
    * - E2
      - A write during a conversion flips a weight switch and disturbs vb in the same way, and during
        integration it also changes the product.

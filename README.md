@@ -22,7 +22,7 @@ iref -> replica_bias (range) -> vb -+-> 16 bit cells + keep-alive -> bl -> colum
 
 ## Results
 
-All figures below come from `bash .ci/run` on a clean clone of commit 8a2566e with an empty HOME, which ran
+All figures below come from `bash .ci/run` on a clean clone of commit f80bbba with an empty HOME, which ran
 `signoff run` on both configurations and ended SIGNOFF PASS on each. column_core is simulated from its drawn
 layout, extracted with capacitance only by Magic, and every other block from its transistor schematic with
 estimated wire loads. Each figure is the worst over the five corners (tt_27C_1v80, ss_n40C_1v62,
@@ -38,9 +38,9 @@ configuration (signoff/column_core.toml) found no DRC error and an LVS match, an
 | Code error at 0, 1, 8, 15 and 16 products (trim 7) | at most 1 count | 0 count | |
 | Conversion time, full scale, fast | at most 1.2 us | 1.121 us | ss_n40C_1v62 |
 | Conversion time, full scale, low power | at most 4.8 us | 4.481 us | ss_n40C_1v62 |
-| Supply current at full activity, fast (typical) | at most 120 uA | 75.3 uA | tt_27C_1v80 |
-| Supply current at full activity, low power (typical) | at most 35 uA | 21.2 uA | tt_27C_1v80 |
-| Written pattern read as dot products, typical, both ranges | at most 1 count | 1 count | tt_27C_1v80, low power, first conversion |
+| Supply current at full activity, fast (typical) | at most 120 uA | 75.8 uA | tt_27C_1v80 |
+| Supply current at full activity, low power (typical) | at most 35 uA | 21.4 uA | tt_27C_1v80 |
+| Written pattern read as dot products, typical, both ranges | at most 1 count | 0 count | |
 | Written pattern read as dot products, every corner, fast | at most 1 count | 0 count | |
 | Gain error before trim, mean ± 3 sigma of 20 samples (typical) | within ±8 % | -4.9 % to +5.3 % | low power |
 | Gain error after the model's trim, fast, mean ± 3 sigma of 20 samples (typical) | within ±2 % | -1.45 % to +1.30 % | |
@@ -52,34 +52,34 @@ configuration (signoff/column_core.toml) found no DRC error and an LVS match, an
 | Comparator lag on the falling ramp (our own row) | at most 5 mV | 4.51 mV | fs_125C_1v62, low power |
 | Sequencer RTL bench failures, reset unknowns (Icarus) | 0 | 0, 0 | |
 | Sequencer routing violations (routed block) | 0 | 0 | |
-| Sequencer setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup 4.45 ns, hold 0.23 ns | slow (setup), fast (hold) |
+| Sequencer setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup 2.79 ns, hold 0.22 ns | slow (setup), fast (hold) |
+| vint late in de-integration, activations changed while the latches hold, against held (our own rows) | at most 0.05 count | 0.019 count fast, 0.0001 count low power | fs_125C_1v62, fast |
 | Model INL over all 17 sums after trim (stretch, conv bench) | at most 0.5 count | 0.53 count, missed | ss_n40C_1v62, low power |
 | Gain drift from -40 to 125 C at fixed trim (stretch) | within ±1 % | +0.36 % | fs_125C_1v62, low power |
 
-Every code of the conv bench (sums 1, 16, 0, 15 and 8) is exact at every corner in both ranges, full scale
-included, and so is every code of the pattern bench (six sums of a written pattern and its complement) but
-one: its first conversion at tt_27C_1v80 in the low-power range read 15 for 14, inside the one count of the
-row. That deck read exactly there at 6d3032a. Since then its clock starts after the first write, one clock
-before the first start in the low-power range, and the comparator has larger pairs. Which of the two moves
-it was found after that run: on a copy with the clock running from 0, the present
-comparator read 26 for 18 on the fourth conversion, and the comparator of 857b05b read every code exactly with
-the late clock start (doc/design_notes.md, Open after the shared runs). The comparator of larger pairs
-therefore misses decisions in the low-power range and must be mended before anything is built on it. The conversion's
-offset b is 0.63 to 0.76 count, within 0.05 count between the ranges at each corner (doc/design_notes.md,
-Offset table on the present comparator). Supply current is measured over the full-scale conversion,
-sequencer and comparator included. The comparator's larger latch pair raises it from 72.8 to 75.3 uA in the
-fast range at typical. The three planted faults (a cancel window one clock long in the RTL, a small
-comparator input pair, and trim legs at twice their width) were each caught by their row, the comparator's
-in both ranges. The model INL row is a stretch row and gates nothing. It is missed only at ss_n40C_1v62 in
-the low-power range, where the trim that the model finds in the fast range is one step below typical's. The
-comparator's offset meets the ±4 mV we aim for in the fast range and misses it by 0.09 mV in the low-power
-range, after four recorded attempts (doc/design_notes.md, Input offset in both ranges). doc/datasheet.md
-gives every figure with its minimum, typical and maximum. `signoff/pending` lists what is still open.
+Every code of the conv bench (sums 1, 16, 0, 15 and 8) and of the pattern bench (six sums of a written
+pattern and its complement) is exact at every corner in both ranges, full scale included. Two earlier
+failures of whole-column decks in the low-power range came from ngspice stepping over a clock edge of the
+pulse source, not from the circuits (doc/design_notes.md, Clock edges crossed in one step). The decks now
+drive the clock pin from a list that names every edge, and the readout fails any run in which one time step
+crosses a clock edge. The conversion's offset b is 0.63 to 0.76 count, within 0.05 count between the ranges
+at each corner (doc/design_notes.md, Offset table on the present comparator). Supply current is measured
+over the full-scale conversion, sequencer and comparator included. The three planted faults (a cancel
+window one clock long in the RTL, a small comparator input pair, and trim legs at twice their width) were
+each caught by their row, the comparator's in both ranges. The model INL row is a stretch row and gates
+nothing. It is missed only at ss_n40C_1v62 in the low-power range, where the trim that the model finds in
+the fast range is one step below typical's. The comparator's offset meets the ±4 mV we aim for in the fast
+range and misses it by 0.09 mV in the low-power range, after four recorded attempts (doc/design_notes.md,
+Input offset in both ranges). doc/datasheet.md gives every figure with its minimum, typical and maximum.
+`signoff/pending` lists what is still open.
 
-The activations are held by the bench for the whole conversion (doc/datasheet.md, timing table). Kit
-latches in the sequencer that hold them from integration until done were built and taken out again, because
-with them the conv bench read 18 for 30 at ss_n40C_1v62 in the low-power range (doc/design_notes.md,
-Activation latches, not kept).
+Sixteen kit latches in the sequencer hold the activations from the first integration clock until done, so a
+cell that changes during de-integration no longer takes charge from vb while the reference stacks are
+integrated. The act_hold deck drops all sixteen activations four clocks into de-integration and raises them
+from zero four clocks into integration, and compares vint late in de-integration with the same conversions
+held steady (rows activations_held_fast and activations_held_low_power, 0.05 count at most). With the pins
+wired straight to the cells the drop read 0.359 count at tt_27C_1v80 in the fast range (doc/design_notes.md,
+Activation latches).
 
 ## Use
 
@@ -110,49 +110,50 @@ places and routes the sequencer (see Sequencer flow).
 
 CI must finish on a 2-core machine within its 120 minutes, so the whole of `.ci/run` is held within 200
 CPU-minutes, and we aim at 165 to keep 35 for the standby and mode decks. `.ci/run` ends by printing the CPU
-time of the whole run, user and system time of every process that it waited for. CPU-minutes differ about
-2.2 times between the machines that run CI for the same tree: 857b05b printed 214.1 on one and 471.4 on an
-older 8-core machine. The runs of this section are on the older kind. The conversion bench of 857b05b at
-tt_27C_1v80 in the low-power range took 743 s of CPU here, against 338 s on the faster kind, so figures are
-compared with 471.4 and scaled by 214.1/471.4 where they are given for the faster kind.
+time of the whole run, user and system time of every process that it waited for. CPU-minutes differ between
+the machines that run CI for the same tree: 857b05b printed 214.1 on the faster kind and 471.4 on an older
+8-core kind. Its conversion bench at tt_27C_1v80 in the low-power range (`signoff sim
+signoff/cim_column.toml conversion`) took 338 s of CPU on the faster kind, 743 s on the older one and 501 s
+on the machine of the last CI run below, so that machine is a third kind, and its figures are scaled to the
+faster kind by 338/501.
 
-On a clean clone of 8a2566e with an empty HOME, `.ci/run` printed 369.2 CPU-minutes (50 minutes on 8
-cores), against 471.4 for 857b05b on the same kind of machine. Scaled, that is about 167.7 on the faster
-kind, under the 200 and over the 165 aimed at. Each bench's share below is summed from the start and end of
-its runs in that run, one ngspice a core, so it is close to its CPU time.
+On a clean clone of f80bbba with an empty HOME, `.ci/run` printed 310.9 CPU-minutes (58 minutes on 8 cores),
+about 210 on the faster kind. 8a2566e printed 369.2 on the older kind, 167.7 scaled by 214.1/471.4, so
+the activation latches, their deck and the clock list added about 42 CPU-minutes, and CI is now about 10 over
+the 200 and 45 over the 165 aimed at. On the same machine the conversion bench above took 601 s at f80bbba
+against 501 s at 857b05b, 20 % more a whole-column run. The table gives each bench's summed run time in that
+run, from the start and end of its run folders. For the first 35 minutes three other simulations shared the
+machine, so the benches that ran then (conv, pattern, trim, act_hold) are stretched by up to a third against
+their CPU time. The printed total counts CPU time only.
 
-| Part | Runs | Measured here (CPU-min) | Scaled to the faster kind | 6d3032a on the faster kind |
-|---|---|---|---|---|
-| conv (transistors and the model's block decks) | 10 | 155.3 | 70.5 | 103.3 (conv 59.5, model 43.8) |
-| pattern | 6 | 81.7 | 37.1 | 36.4 |
-| trim | 20 | 29.9 | 13.6 | 28.3 (40 runs) |
-| bitline, clamp_loop, bias_loop | 30 | 29.2 | 13.3 | 14.9 |
-| strongarm (offset samples in both ranges) | 50 | 17.7 | 8.0 | 7.0 |
-| gain | 40 | 10.1 | 4.6 | 6.4 |
-| startup, drift | 20 | 9.5 | 4.3 | 4.8 |
-| flow, logic | 2 | 2.0 | 0.9 | 1.2 |
-| planted faults of the column | 3 | 18.4 | 8.4 | 8.0 (run at 4dd5ea9) |
-| column_core configuration, synthesis, layout, unit tests | | 15.4 | 7.0 | 7.7 |
-| whole run, printed by .ci/run | | 369.2 | 167.7 | 216.7 |
+| Part | Runs | Summed run time at f80bbba (min) | Summed run time at 8a2566e, older kind (min) |
+|---|---|---|---|
+| conv (transistors and the model's block decks) | 10 | 180.9 | 155.3 |
+| pattern | 6 | 98.6 | 81.7 |
+| act_hold | 6 | 37.6 | not run |
+| trim | 20 | 19.2 | 29.9 |
+| strongarm (offset samples in both ranges) | 50 | 11.4 | 17.7 |
+| bitline, clamp_loop, bias_loop | 30 | 13.5 | 29.2 |
+| gain | 40 | 6.3 | 10.1 |
+| startup, drift | 20 | 8.5 | 9.5 |
+| flow, logic | 2 | 1.5 | 2.0 |
+| planted faults of the column | 3 | 11.9 | 18.4 |
+| whole run, CPU printed by .ci/run | | 310.9 | 369.2 |
 
-The conv bench's transistor runs and block decks together take 31 % less than the conv and model benches
-did, and the trim bench half of what it did, as the shared runs intended. The block decks' own operating
-points without direct Newton, and a clock that starts after the first write in the conv and pattern decks,
-take off about 5.5 CPU-minutes on the faster kind, estimated from iteration and time-point counts
-(doc/design_notes.md, Operating points and clock start). The comparator's offset row now runs its 20 samples
-in both ranges, and its planted fault with it. Three attempts are recorded. The first CI run with the shared
-runs, the levers, the new comparator, the activation latches and their deck (3aea234) printed 494.3 here
-(about 224.5 scaled), because the latches added about 18 % to every whole-column run and the deck six runs
-of 0.6 of a conv run each. It failed code_error, and the latches and their deck were taken out. The run at
-8a2566e above is the second. The third is the list of levers that did not help, in doc/design_notes.md
-(Simulation time, Failures met): device bypass, DC sweeps of the ratio deck, sources altered in place, and
-noopiter in the drift deck. No row, corner, range, sample, conversion or planted fault was removed.
+Four attempts are recorded. The first CI run with the shared runs, the levers, the new comparator, the
+activation latches and their deck (3aea234) printed 494.3 on the older kind (about 224.5 scaled) and failed
+code_error, and the latches were taken out. The run at 8a2566e (369.2, about 167.7 scaled) was the second.
+The third is the list of levers that did not help, in doc/design_notes.md (Simulation time, Failures met):
+device bypass, DC sweeps of the ratio deck, sources altered in place, and noopiter in the drift deck. The
+fourth is the run above, with the latches back and every code exact. A tighter charge tolerance, which also
+kept ngspice from stepping over clock edges, cost 1.6 to 2.4 times the CPU and was not taken (doc/design_notes.md,
+Clock edges crossed in one step). No row, corner, range, sample, conversion or planted fault was removed.
 
-The whole-column decks (conv and pattern) take about 237 of the 369.2 CPU-minutes here. About half of a
-whole-column run's transient goes into the synthesised sequencer's 935 transistors, which switch at every
-clock edge and whose clock edges set most of the time points. Parsing its 86 kit cells takes about 3 s of
-each run, and the operating point 7 to 17 s (doc/design_notes.md, Where a whole-column run spends its time).
-The next cut to reach 165 must come from there.
+The whole-column decks (conv, pattern and act_hold) take about 80 % of the run. About half of a
+whole-column run's transient goes into the synthesised sequencer, now 102 kit cells with the sixteen
+activation latches, which switch at every clock edge and whose clock edges set most of the time points
+(doc/design_notes.md, Where a whole-column run spends its time). The cut that brings CI back within 200 and
+toward 165 must come from there, before the standby and mode decks are added.
 
 ## Model
 
@@ -210,6 +211,8 @@ mean arrival, so the flow reads the SDC again after CTS and repairs timing after
 | rst_n, start, range | bench pins, launched on the rising edge | 4.0 / 0.5 |
 | cmp | comparator latch, at most 1.3 ns after the rising edge, sampled on the falling edge | 2.0 / 0.5 |
 | rst_int, int_en, can_en, deint_en, code[5:0], done | integrator switches and code pins, 10 fF | 4.0 / 0.0 |
+| act[15:0] | bench pins, held until 3 ns after the rising edge that closes the latches | 4.0 / 3.0 |
+| act_held[15:0] | the cells' activation gates, 16 fF | unconstrained outputs of the latches |
 
 The figures are read by scripts/flow_figures.py from 6_final.odb and the 6_final.spef that OpenRCX extracts,
 with one corner loaded in each openroad session.
@@ -222,20 +225,22 @@ with one corner loaded in each openroad session.
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
 | violations | 0 | 0 | |
-| setup_slack_ns | at least 0 | 4.450 ns | slow, the falling-edge register can_cut to the can_en output |
-| hold_slack_ns | at least 0 | 0.234 ns | fast, done to rst_int |
+| setup_slack_ns | at least 0 | 2.789 ns | slow, an activation latch timed from its opening edge, half a clock late |
+| hold_slack_ns | at least 0 | 0.224 ns | fast |
 
-These come from the flow bench of the CI run at 8a2566e (about 2 minutes on the older kind of machine). The falling-edge register of the cancel window
-launches half a clock late, so its path to the can_en output holds the least setup slack. LVS of the routed
-block is not run, and none is claimed.
+These come from the flow bench of the CI run at f80bbba (90 s). The latch gate act_open is declared as a
+generated clock, an inverted copy of clk, once the tree is built, because TritonCTS fails on a generated
+clock before. A latch output is then timed from the gate's opening edge, which the model places half a clock
+late, and that path holds the least setup slack. LVS of the routed block is not run, and none is claimed.
 
-The column's decks simulate build/sequencer.sp, the netlist of the project's own synthesis (86 cells, 11 of them
-buf_2 output buffers, 19 flip-flops), because the flow synthesises the RTL again with its own script and the
+The column's decks simulate build/sequencer.sp, the netlist of the project's own synthesis (102 cells, 11 of them
+buf_2 output buffers, 20 flip-flops and 16 latches), because the flow synthesises the RTL again with its own script and the
 two netlists share neither cells nor instance names, and no equivalence check between them is run. At 248cb68,
 before the cancel window's falling-edge register, the routed block was 52.4 um square at 48 % utilisation and
 6_final.v held 96 cells, 19 of them added by the flow (14 clkdlybuf4s15_1 port buffers, three clkbuf_8 and a
 clkinv_1 load in the clock tree, and a buf_2 on the reset net), with 28 tap cells and 224 fill cells beside
-them. Those counts were not taken again at 6d3032a or 8a2566e.
+them. With the activation latches (flow bench of the CI run at f80bbba) the block is 58.8 um square at 55 %
+utilisation and 6_final.v holds 146 cells, 46 of them clkdlybuf4s15_1 that the flow adds on ports and for hold.
 
 ## Tools
 

@@ -74,7 +74,7 @@ The characteristics table is in [datasheet_table.md](datasheet_table.md). It giv
 sign-off its least, typical (tt_27C_1v80) and greatest value over the five corners (tt_27C_1v80, ss_n40C_1v62,
 ff_125C_1v98, sf_n40C_1v62, fs_125C_1v62), in each range where the row runs both. `scripts/datasheet.py`
 (`make datasheet`) writes it and draws the plots below from the run folder of `signoff run
-signoff/cim_column.toml`. The present table and plots come from that run at commit 8a2566e, made by
+signoff/cim_column.toml`. The present table and plots come from that run at commit f80bbba, made by
 `bash .ci/run` on a clean clone, which ended SIGNOFF PASS.
 
 In that run column_core is simulated from its drawn layout, extracted with capacitance only by Magic, and every
@@ -89,8 +89,8 @@ whose parameters the same run simulated at each corner.
 |---|---|---|---|---|
 | Code error at 0, 1, 8, 15, 16 products (trim 7), count | 0 | 0 | 0 | transistors |
 | Conversion time, full scale, fast / low power, us | 1.120 / 4.480 | 1.120 / 4.480 | 1.121 / 4.481 | transistors |
-| Supply current at full activity, fast / low power, uA | 72.1 / 20.4 | 75.3 / 21.2 | 85.0 / 27.3 | transistors, conv bench |
-| Energy of a full-scale conversion, fast / low power, pJ | | 146.8 / 164.7 | | transistors, energy bench, typical only |
+| Supply current at full activity, fast / low power, uA | 72.6 / 20.6 | 75.8 / 21.4 | 85.7 / 27.5 | transistors, conv bench |
+| Energy of a full-scale conversion, fast / low power, pJ | | 153.0 / 172.3 | | transistors, energy bench, typical only |
 | Ratio error before trim, mean ± 3 sigma of 20 samples, % | -4.85 | +0.19 (fast mean) | +5.30 | typical, both ranges |
 | Ratio error after the model's trim, mean ± 3 sigma of 20 samples, % | -1.45 | -0.07 (fast mean) | +1.34 | model trim, transistor ratio, typical, both ranges |
 | Model code against the transistors, count | 0 | 0 | 0 | model against transistors |
@@ -104,7 +104,7 @@ The lines give the model's code for every sum of 0 to 16 products at each corner
 model finds in the fast range of that corner, and below them the distance of 2k·g + b from the middle of code
 2k's bin. Below 0.5 every sum reads exactly. The circles are the transistor codes of the conv bench for 1, 16,
 0, 15 and 8 products at trim 7. The transfer comes from `make records` on the block figures of the run at
-8a2566e (build/model/transfer.csv). The model reads every sum exactly at every corner in both ranges but one:
+f80bbba (build/model/transfer.csv). The model reads every sum exactly at every corner in both ranges but one:
 at ss_n40C_1v62 in the low-power range its trim is one step lower (6) than at typical, and 16 products read
 31 there (INL 0.53 count, a stretch row). With trim 7, as in the conv bench, the transistors read every sum
 exactly at every corner in both ranges, full scale included.
@@ -119,7 +119,7 @@ of the 1,000 parts read all five sums exactly at a corner and range.
 ![Column-to-reference ratio against trim setting](plots/trim.png)
 
 Each trim step adds about 1.08 % to the column-to-reference ratio (model part of the conv bench, ratio sweep on the drawn
-core, bias and mirror, every corner and range of the run at 8a2566e). The trim is found once, in the fast
+core, bias and mirror, every corner and range of the run at f80bbba). The trim is found once, in the fast
 range, as the lowest setting whose modelled all-ones conversion reads 32, and the same setting serves the
 low-power range. Over 20 mismatch samples at typical the model's setting ran from 5 to 9, and the transistor
 ratio error at that setting was -0.92 to +0.66 % in the fast range and -0.71 to +0.77 % in the low-power range
@@ -128,13 +128,13 @@ ratio error at that setting was -0.92 to +0.66 % in the fast range and -0.71 to 
 The gain drifts from -40 to 125 C at fixed trim by +0.06 to +0.36 % on the nominal devices (drift bench,
 transistors). A trimmed part also keeps the mismatch part of its ratio error, which the trim holds fixed while
 gm/I moves it as 1/T. Over the 20 samples of the gain bench this adds -1.22 to +1.52 % from -40 to 125 C, so
-the worst sample drifts by +1.88 % (model, `make records` on the run at 8a2566e).
+the worst sample drifts by +1.88 % (model, `make records` on the run at f80bbba).
 
 ## Noise
 
 The noise of cells, clamp and mirror is a .noise estimate, because ngspice has no periodic noise analysis.
 The column's output current density is integrated over the 16-clock integration window, and comes to 0.022
-to 0.025 count rms at every corner (conv bench, run at 8a2566e). It is far below the comparator's offset
+to 0.025 count rms at every corner (conv bench, run at f80bbba). It is far below the comparator's offset
 (1.31 mV sigma, 0.07 count).
 
 ## Bitline regulation
@@ -143,7 +143,7 @@ to 0.025 count rms at every corner (conv bench, run at 8a2566e). It is far below
 
 The bitline moves from its 8-cell value by at most 1.1 mV over 1 to 16 active cells at every corner, in both
 ranges (limit 10 mV). It sits between 282 mV (ff_125C_1v98) and 462 mV (ss_n40C_1v62). From the run at
-8a2566e, bitline bench, column_core extracted.
+f80bbba, bitline bench, column_core extracted.
 
 ## Clamp loop
 
@@ -151,7 +151,7 @@ ranges (limit 10 mV). It sits between 282 mV (ff_125C_1v98) and 462 mV (ss_n40C_
 
 The clamp's loop gain is broken at the cascode gate and shown with 1 and 16 active cells at every corner.
 Unity gain falls between 5.4 and 8.8 MHz. The phase margin is 70.0 to 82.3 degrees over 1 to 16 cells and at
-least 61.4 degrees at zero products (keep-alive alone, ff_125C_1v98, low power). From the run at 8a2566e,
+least 61.4 degrees at zero products (keep-alive alone, ff_125C_1v98, low power). From the run at f80bbba,
 clamp_loop bench, column_core extracted.
 
 ## Supply current
@@ -159,40 +159,38 @@ clamp_loop bench, column_core extracted.
 ![Supply current at every corner, and over one conversion](plots/supply.png)
 
 The left plot gives the mean supply current over the full-scale conversion (16 active products) at each
-corner, sequencer and comparator included. At tt_27C_1v80 it is 75.3 uA in the fast range and 21.2 uA in the
-low-power range, and the highest is at ff_125C_1v98 (85.0 and 27.3 uA). The right plot shows the current
+corner, sequencer and comparator included. At tt_27C_1v80 it is 75.8 uA in the fast range and 21.4 uA in the
+low-power range, and the highest is at ff_125C_1v98 (85.7 and 27.5 uA). The right plot shows the current
 averaged over each clock of that conversion at tt_27C_1v80. The peaks at clocks 6 and 22 fall on the phase
-edges. From the run at 8a2566e, conv bench, column_core extracted.
+edges. From the run at f80bbba, conv bench, column_core extracted.
 
 ## Energy
 
-A full-scale conversion (16 active products) takes 146.8 pJ in the fast range and 164.7 pJ in the low-power
+A full-scale conversion (16 active products) takes 153.0 pJ in the fast range and 172.3 pJ in the low-power
 range at tt_27C_1v80, from the clock edge that samples its start to done. By block supply, in pJ (energy
-bench, `make energy` on the circuits of 6d3032a, column_core extracted, every other block from its schematic):
+bench, `signoff sim signoff/cim_column.toml energy --corner tt_27C_1v80 --at fast=0,1` at f80bbba,
+column_core extracted, every other block from its schematic):
 
 | Block | Fast | Low power |
 |---|---|---|
 | cascode_mirror | 69.1 | 69.2 |
-| sequencer | 26.8 | 26.7 |
+| sequencer | 27.7 | 27.8 |
+| strongarm | 23.0 | 23.8 |
 | replica_bias | 21.3 | 30.6 |
-| strongarm | 18.5 | 17.8 |
 | integrator | 8.5 | 8.5 |
 | column_core | 3.0 | 12.1 |
 | write_driver | 0.0 | 0.0 |
-| whole column | 146.8 | 164.7 |
+| whole column | 153.0 | 172.3 |
 
-The mirror carries the column current for the whole conversion in both ranges, the sequencer spends about
-0.47 pJ a clock. The table is the comparator of 6d3032a. The present comparator, with larger pairs and a
-low-power tail of a fifth of its fast-range current, takes 23.0 pJ fast and 23.8 pJ low power on its own
-supply (energy bench at 3aea234, whose other difference, the activation latches since taken out, sits on the
-sequencer's supply). With the other blocks as in the table, a full-scale conversion comes to about 151.3 and
-170.7 pJ, an estimate from the two runs. The clamp amplifiers in column_core draw the same 1.5 uA in both ranges.
+The mirror carries the column current for the whole conversion in both ranges. The sequencer spends about
+0.5 pJ a clock, its activation latches included. The clamp amplifiers in column_core draw the same 1.5 uA in
+both ranges, so their share grows with the low-power range's longer conversion.
 
 ## Sequencer
 
 The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`) with a 20 ns clock. The routed
-block has no violation, and its worst slack with 5 % derates is +4.45 ns for setup (slow corner) and
-+0.23 ns for hold (fast corner), from the flow bench of the run at 8a2566e. The column's decks simulate the
+block has no violation, and its worst slack with 5 % derates is +2.79 ns for setup (slow corner, an activation
+latch output timed from its opening edge) and +0.22 ns for hold (fast corner), from the flow bench of the run at f80bbba. The column's decks simulate the
 synthesis netlist, as the README explains (Sequencer flow), and no LVS of the routed block is claimed.
 
 ## Core layout

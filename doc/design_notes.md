@@ -953,6 +953,11 @@ The low-power conversion stays 15 pJ above the 150 pJ we aimed for. What is left
 - The comparator keeps 0.5 uA in its bias unit and 1 uA in its tail, about 12 pJ, and its latch about 6 pJ.
   A lower tail would need longer loads, and the low-power lag would then pass the 5 mV of our own row.
 
+
+With the larger comparator pairs and the activation latches, the same bench at f80bbba (`signoff sim
+signoff/cim_column.toml energy --corner tt_27C_1v80 --at fast=0,1`, drawn core extracted) reads 153.0 pJ fast
+and 172.3 pJ low power: comparator 23.0 and 23.8 pJ, sequencer 27.7 and 27.8 pJ, every other block within
+0.1 pJ of the table.
 ### Simulation time
 
 CI must pass on a 2-core machine within its 120 minutes, so all of it is held within 200 CPU-minutes. The
@@ -1202,7 +1207,10 @@ deck's time.
   comparator of larger pairs. The cause was the simulator stepping over clock edges (Clock edges crossed in
   one step, below), not the comparator.
 - **CPU.** `bash .ci/run` at 8a2566e printed 369.2 CPU-minutes on the older kind of machine (README, Run
-  time), about 167.7 on the faster kind, over the 165 aimed at.
+  time), about 167.7 on the faster kind, over the 165 aimed at. At f80bbba, with the activation latches, their
+  deck and the clock list, it printed 310.9 on a third kind of machine, which ran the conversion bench of
+  857b05b (tt_27C_1v80, low power) in 501 s of CPU against 338 s on the faster kind, so about 210 on that kind
+  and over the 200. On that machine the same bench took 601 s at f80bbba, 20 % more than at 857b05b.
 
 ## Activation latches
 
