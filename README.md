@@ -117,35 +117,36 @@ signoff/cim_column.toml conversion`) took 338 s of CPU on the faster kind, 743 s
 on the machine of the last CI run below, so that machine is a third kind, and its figures are scaled to the
 faster kind by 338/501.
 
-On a clean clone of f80bbba with an empty HOME, `.ci/run` printed 310.9 CPU-minutes (58 minutes on 8 cores),
-about 210 on the faster kind. 8a2566e printed 369.2 on the older kind, 167.7 scaled by 214.1/471.4, so
-the activation latches, their deck and the clock list added about 42 CPU-minutes, and CI is now about 10 over
-the 200 and 45 over the 165 aimed at. On the same machine the conversion bench above took 601 s at f80bbba
-against 501 s at 857b05b, 20 % more a whole-column run. The table gives each bench's summed run time in that
-run, from the start and end of its run folders. For the first 35 minutes three other simulations shared the
-machine, so the benches that ran then (conv, pattern, trim, act_hold) are stretched by up to a third against
-their CPU time. The printed total counts CPU time only.
+On a clean clone of f80bbba with an empty HOME, `.ci/run` printed 310.9 CPU-minutes (58 minutes on 8 cores)
+while three other simulations shared the machine for its first 35 minutes. A second run on a clean clone of
+9f0cca5, which changes only documents, had the machine to itself and printed 295.2 (40 minutes), with every
+figure as in the first. Scaled by 338/501 that is about 199 to 210 on the faster kind. 8a2566e printed 369.2
+on the older kind, 167.7 scaled by 214.1/471.4, so the activation latches, their deck and the clock list
+added about 31 to 42 CPU-minutes, and CI now sits at the 200 and about 35 over the 165 aimed at. On this
+machine the conversion bench above took 601 s at f80bbba against 501 s at 857b05b, 20 % more a whole-column
+run. The table gives each bench's summed run time in the run at 9f0cca5, from the start and end of its run
+folders, one ngspice a core, so it is close to its CPU time.
 
-| Part | Runs | Summed run time at f80bbba (min) | Summed run time at 8a2566e, older kind (min) |
+| Part | Runs | Summed run time at 9f0cca5 (min) | Summed run time at 8a2566e, older kind (min) |
 |---|---|---|---|
-| conv (transistors and the model's block decks) | 10 | 180.9 | 155.3 |
-| pattern | 6 | 98.6 | 81.7 |
-| act_hold | 6 | 37.6 | not run |
-| trim | 20 | 19.2 | 29.9 |
-| strongarm (offset samples in both ranges) | 50 | 11.4 | 17.7 |
-| bitline, clamp_loop, bias_loop | 30 | 13.5 | 29.2 |
-| gain | 40 | 6.3 | 10.1 |
-| startup, drift | 20 | 8.5 | 9.5 |
-| flow, logic | 2 | 1.5 | 2.0 |
-| planted faults of the column | 3 | 11.9 | 18.4 |
-| whole run, CPU printed by .ci/run | | 310.9 | 369.2 |
+| conv (transistors and the model's block decks) | 10 | 117.6 | 155.3 |
+| pattern | 6 | 67.7 | 81.7 |
+| act_hold | 6 | 35.2 | not run |
+| trim | 20 | 17.0 | 29.9 |
+| strongarm (offset samples in both ranges) | 50 | 11.2 | 17.7 |
+| bitline, clamp_loop, bias_loop | 30 | 13.4 | 29.2 |
+| gain | 40 | 6.2 | 10.1 |
+| startup, drift | 20 | 8.3 | 9.5 |
+| flow, logic | 2 | 1.4 | 2.0 |
+| planted faults of the column | 3 | 11.5 | 18.4 |
+| whole run, CPU printed by .ci/run | | 295.2 | 369.2 |
 
 Four attempts are recorded. The first CI run with the shared runs, the levers, the new comparator, the
 activation latches and their deck (3aea234) printed 494.3 on the older kind (about 224.5 scaled) and failed
 code_error, and the latches were taken out. The run at 8a2566e (369.2, about 167.7 scaled) was the second.
 The third is the list of levers that did not help, in doc/design_notes.md (Simulation time, Failures met):
 device bypass, DC sweeps of the ratio deck, sources altered in place, and noopiter in the drift deck. The
-fourth is the run above, with the latches back and every code exact. A tighter charge tolerance, which also
+fourth is the pair of runs above, with the latches back and every code exact. A tighter charge tolerance, which also
 kept ngspice from stepping over clock edges, cost 1.6 to 2.4 times the CPU and was not taken (doc/design_notes.md,
 Clock edges crossed in one step). No row, corner, range, sample, conversion or planted fault was removed.
 

@@ -1210,7 +1210,9 @@ deck's time.
   time), about 167.7 on the faster kind, over the 165 aimed at. At f80bbba, with the activation latches, their
   deck and the clock list, it printed 310.9 on a third kind of machine, which ran the conversion bench of
   857b05b (tt_27C_1v80, low power) in 501 s of CPU against 338 s on the faster kind, so about 210 on that kind
-  and over the 200. On that machine the same bench took 601 s at f80bbba, 20 % more than at 857b05b.
+  and over the 200. Three other simulations shared the machine for the first 35 minutes of that run. A second
+  run at 9f0cca5, which changes only documents, had the machine to itself and printed 295.2, about 199
+  scaled. On that machine the same bench took 601 s at f80bbba, 20 % more than at 857b05b.
 
 ## Activation latches
 
