@@ -78,7 +78,8 @@ cell that changes during de-integration no longer takes charge from vb while the
 integrated. The act_hold deck drops all sixteen activations four clocks into de-integration and raises them
 from zero four clocks into integration, and compares vint late in de-integration with the same conversions
 held steady (rows activations_held_fast and activations_held_low_power, 0.05 count at most). With the pins
-wired straight to the cells the drop read 0.359 count at tt_27C_1v80 in the fast range (doc/design_notes.md,
+wired straight to the cells, a scratch copy of the deck at a769942 (drawn core extracted, every other block
+from its schematic) read 0.359 count for the drop at tt_27C_1v80 in the fast range (doc/design_notes.md,
 Activation latches).
 
 ## Use
