@@ -1156,6 +1156,38 @@ the parse. The bitline and clamp loop decks parse again for each of their 16 and
 range against 80 s for the whole run, so its parses and operating points, not its transients, take most of that
 deck's time.
 
+#### Solver settings and clock edges
+
+The conversion deck at tt_27C_1v80 in the fast range has 12,465 accepted time points over its 224 running
+clocks, 46 to 84 a clock and about 50 in idle clocks. A third of them fall in the 0.5 ns after the rising
+edges and another third in the 0.5 ns after the falling edges (4,046 and 4,194), where the sequencer's flip-flops
+switch (the deck and conv.dat of `signoff sim signoff/cim_column.toml conversion` on the standby circuits
+of a3072b7, drawn core extracted). We tried the solver settings and clock drives below on plain ngspice copies of that
+deck's netlist, each changed in one place and run to the end. Runs A to T shared the machine eight at a time
+and ran without signoff's .spiceinit, the others with it, which changes only the parse time (the same points,
+iterations and figures in A and H). The figures are the readout's codes and supply current and the deck's
+vint extremes.
+
+| Run | Change | Accepted points | Iterations | Codes | vint max / min (V) | Supply (uA) |
+|---|---|---|---|---|---|---|
+| A, H | none | 13,055 | 68,428 | exact | 1.323681 / 0.660115 | 84.49 |
+| F | chgtol = 1e-13 | 8,712 | 43,165 | one 30 counts off | 1.321567 / 0.658301 | |
+| D | reltol = 2e-3 | 10,922 | 58,305 | exact | 1.322991 / 0.659824 | 84.40 |
+| T | trtol = 14 | 10,925 | 59,067 | exact | 1.322989 / 0.659823 | 84.40 |
+| B | trapezoidal integration | 10,970 | 58,451 | exact | 1.323612 / 0.660383 | 85.57 |
+| E | abstol = 1e-10, vntol = 1e-5 | 13,051 | 66,836 | exact | 1.323683 / 0.660116 | 84.49 |
+| G | largest step tclk / 2 | 12,818 | 67,972 | exact | 1.323674 / 0.660109 | 84.50 |
+| C3 | clock edges of 0.5 ns | 12,773 | 70,443 | exact | 1.323666 / 0.660117 | 84.47 |
+| C1 | clock from a 50 MHz sine through a kit buf_2 | 6,490 | 73,239 | 316 edges crossed in one step | 1.795451 / 0.696541 | |
+
+The looser charge tolerance is the only setting that takes off more than a sixth of the points, and it loses
+a conversion. reltol, trtol and trapezoidal integration take off a sixth, moving vint by up to 0.7 mV and the
+supply current by 0.1 to 1.3 %, so none is taken. The sine-driven clock has no breakpoints and halves the
+points, but ngspice then steps across whole edges and each point needs more iterations. A diagnostic copy with
+the comparator's clock input tied low (no decision, so every conversion ran to the last count) had 11,668
+points and 57,885 iterations, so the comparator's strobe sets about a tenth of the points and the flip-flops
+most of the rest.
+
 ### Failures met
 
 - **Sources altered in place in the bitline and clamp loop decks.** Altering the sixteen activation sources in
@@ -1213,6 +1245,17 @@ deck's time.
   and over the 200. Three other simulations shared the machine for the first 35 minutes of that run. A second
   run at 9f0cca5, which changes only documents, had the machine to itself and printed 295.2, about 199
   scaled. On that machine the same bench took 601 s at f80bbba, 20 % more than at 857b05b.
+- **Standby within the budget.** The standby circuits (branch standby, a3072b7) are not on main because of
+  their CPU. Their sequencer has 1,784 transistors against 1,254, and the conversion deck at tt_27C_1v80 fast
+  took 811 s of CPU on them against 572 s on the circuits of 23c6f8b (plain ngspice runs of the deck that
+  `signoff sim` wrote, with its .spiceinit, on one machine at the same time), 42 % more, as in the low-power
+  range (848 s against 601 s). The conv, pattern and act_hold decks took 220 of the 295 CPU-minutes at
+  9f0cca5, so the sequencer alone would add about 90. The standby deck took 937 s fast and 751 s low power at
+  tt_27C_1v80, for two wakes of 83 and 51 clocks and two conversions, 16,892 points in the fast range, of
+  which about 1,900 fall in the two 19 us standbys with the clock stopped (50 a microsecond at a largest step
+  of one clock). Ten such runs add about 140, and the mode changes need three more wakes a run. CI would then
+  print about 500 to 600 on this machine against the 295 that sit at the budget now, and no solver setting
+  above takes off more than a sixth.
 
 ## Activation latches
 
