@@ -162,7 +162,7 @@ activation latches, which switch at every clock edge and whose clock edges set m
 (doc/design_notes.md, Where a whole-column run spends its time). The cut that brings CI back within 200 and
 toward 165 must come from there, before the standby and mode decks are added. The standby circuits, kept off main
 for this reason, make each whole-column run about 42 % longer, and their chained standby and mode deck
-costs about two to three conversion decks a run (doc/design_notes.md, Open after the shared runs).
+costs three to four conversion decks a run (doc/design_notes.md, Open after the shared runs).
 
 ## Model
 

@@ -1253,9 +1253,12 @@ most of the rest.
   9f0cca5, so the sequencer alone would add about 90. The standby deck took 937 s fast and 751 s low power at
   tt_27C_1v80, for two wakes of 83 and 51 clocks and two conversions, 16,892 points in the fast range, of
   which about 1,900 fall in the two 19 us standbys with the clock stopped (50 a microsecond at a largest step
-  of one clock). Ten such runs add about 140, and the mode changes need three more wakes a run. CI would then
-  print about 500 to 600 on this machine against the 295 that sit at the budget now, and no solver setting
-  above takes off more than a sixth.
+  of one clock). The branch's chained deck (8d75fd0), which adds the mode changes, a third wake and a range
+  change to the same run, read every code exactly and every wake and standby current within its aim at eight
+  of the ten corner-ranges, but took 37 to 56 minutes a run with six to ten runs on the 8 cores, and did not
+  finish within 60 minutes at sf_n40C_1v62 (branch notes, Chained standby and mode deck). Its ten runs would
+  add about 350 to 450 CPU-minutes, and with the sequencer's 90 CI would print about 700 on this machine
+  against the 295 that sit at the budget now. No solver setting above takes off more than a sixth.
 
 ## Activation latches
 
