@@ -149,20 +149,19 @@ The third is the list of levers that did not help, in doc/design_notes.md (Simul
 device bypass, DC sweeps of the ratio deck, sources altered in place, and noopiter in the drift deck. The
 fourth is the pair of runs above, with the latches back and every code exact. A tighter charge tolerance, which also
 kept ngspice from stepping over clock edges, cost 1.6 to 2.4 times the CPU and was not taken (doc/design_notes.md,
-Clock edges crossed in one step). A fifth set of levers, the
-solver's tolerances, its integration method and largest step, and the clock's edges, was tried on a
-whole-column deck. Those that kept every code exact took off at most a sixth of its time points and moved vint
-by up to 0.7 mV and the supply current by up to 1.3 %, so none was taken (doc/design_notes.md, Solver settings
-and clock edges).
-No row, corner, range, sample, conversion or planted fault was removed.
+Clock edges crossed in one step). A fifth set of levers, the solver's tolerances, its integration method
+and largest step, and the clock's edges, was tried on a whole-column deck. Those that kept every code exact
+took off at most a sixth of its time points and moved vint by up to 0.7 mV and the supply current by up to
+1.3 %, so none was taken (doc/design_notes.md, Solver settings and clock edges). No row, corner, range,
+sample, conversion or planted fault was removed.
 
 The whole-column decks (conv, pattern and act_hold) take about 80 % of the run. About half of a
 whole-column run's transient goes into the synthesised sequencer, now 102 kit cells with the sixteen
 activation latches, which switch at every clock edge and whose clock edges set most of the time points
 (doc/design_notes.md, Where a whole-column run spends its time). The cut that brings CI back within 200 and
-toward 165 must come from there, before the standby and mode decks are added. The standby circuits, kept off main
-for this reason, make each whole-column run about 42 % longer, and their chained standby and mode deck
-costs three to four conversion decks a run (doc/design_notes.md, Open after the shared runs).
+toward 165 must come from there, before the standby and mode decks are added. The standby circuits, kept
+off main for this reason, make each whole-column run about 42 % longer, and their chained standby and mode
+deck costs three to four conversion decks a run (doc/design_notes.md, Open after the shared runs).
 
 ## Model
 

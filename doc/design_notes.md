@@ -1180,8 +1180,8 @@ vint extremes.
 | C3 | clock edges of 0.5 ns | 12,773 | 70,443 | exact | 1.323666 / 0.660117 | 84.47 |
 | C1 | clock from a 50 MHz sine through a kit buf_2 | 6,490 | 73,239 | 316 edges crossed in one step | 1.795451 / 0.696541 | |
 
-The looser charge tolerance is the only setting that takes off more than a sixth of the points, and it loses
-a conversion. reltol, trtol and trapezoidal integration take off a sixth, moving vint by up to 0.7 mV and the
+Of the solver settings, the looser charge tolerance is the only one that takes off more than a sixth of the
+points, and it loses a conversion. reltol, trtol and trapezoidal integration take off a sixth, moving vint by up to 0.7 mV and the
 supply current by 0.1 to 1.3 %, so none is taken. The sine-driven clock has no breakpoints and halves the
 points, but ngspice then steps across whole edges and each point needs more iterations. A diagnostic copy with
 the comparator's clock input tied low (no decision, so every conversion ran to the last count) had 11,668
@@ -1250,15 +1250,16 @@ most of the rest.
   took 811 s of CPU on them against 572 s on the circuits of 23c6f8b (plain ngspice runs of the deck that
   `signoff sim` wrote, with its .spiceinit, on one machine at the same time), 42 % more, as in the low-power
   range (848 s against 601 s). The conv, pattern and act_hold decks took 220 of the 295 CPU-minutes at
-  9f0cca5, so the sequencer alone would add about 90. The standby deck took 937 s fast and 751 s low power at
-  tt_27C_1v80, for two wakes of 83 and 51 clocks and two conversions, 16,892 points in the fast range, of
+  9f0cca5, so the sequencer alone would add about 90. The standby deck of a3072b7 took 937 s fast and 751 s low power at
+  tt_27C_1v80 (plain ngspice runs with nine more nodes saved), for two wakes of 83 and 51 clocks and two conversions, 16,892 points in the fast range, of
   which about 1,900 fall in the two 19 us standbys with the clock stopped (50 a microsecond at a largest step
   of one clock). The branch's chained deck (8d75fd0), which adds the mode changes, a third wake and a range
   change to the same run, read every code exactly and every wake and standby current within its aim at eight
   of the ten corner-ranges, but took 37 to 56 minutes a run with six to ten runs on the 8 cores, and did not
   finish within 60 minutes at sf_n40C_1v62 (branch notes, Chained standby and mode deck). Its ten runs would
   add about 350 to 450 CPU-minutes, and with the sequencer's 90 CI would print about 700 on this machine
-  against the 295 that sit at the budget now. No solver setting above takes off more than a sixth.
+  against the 295 that sit at the budget now. No solver setting above that keeps every code exact takes off
+  more than a sixth.
 
 ## Activation latches
 
