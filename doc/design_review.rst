@@ -219,3 +219,9 @@ and both ranges of the trim from shared runs, with one case measured on the whol
      - The latches' gate is one flip-flop's output in the asynchronous reset list, the held outputs have
        no buffers, and their cost was measured (about 18 % of a whole-column run).
      - RTL bench with deliberate breaks of the gate, doc/design_notes.md (Activation latches)
+   * - P1
+     - Powered up with rst_int, settling, int_en, deint_en and done low, the sequencer never reaches idle
+       and ignores every start.
+     - moderate
+     - The datasheet requires rst_n low after power-up until vdd is within its range.
+     - doc/datasheet.md, pin table

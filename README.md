@@ -47,7 +47,7 @@ configuration (signoff/column_core.toml) found no DRC error and an LVS match, an
 | Gain error after the model's trim, low power, the same samples and settings | within ±2 % | -1.42 % to +1.34 % | |
 | Model code against the transistors at 0, 8 and 16 products (conv bench) | at most 1 count | 0 count | |
 | Bias loop phase margin | at least 55 deg | 80.1 deg | ff_125C_1v98, low power |
-| Start-up, bias and bitline settled after the supply ramp | at most 10 us | 3.40 us | sf_n40C_1v62, low power |
+| Start-up, bias and bitline settled after a 1 us supply ramp | at most 10 us | 3.40 us | sf_n40C_1v62, low power |
 | Comparator input offset, mean ± 3 sigma of 20 samples (our own row, both ranges) | within ±5 mV | -3.91 to +3.93 mV fast, -3.98 to +4.09 mV low power | tt_27C_1v80, low power |
 | Comparator lag on the falling ramp (our own row) | at most 5 mV | 4.51 mV | fs_125C_1v62, low power |
 | Sequencer RTL bench failures, reset unknowns (Icarus) | 0 | 0, 0 | |
@@ -55,7 +55,7 @@ configuration (signoff/column_core.toml) found no DRC error and an LVS match, an
 | Sequencer setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup 2.79 ns, hold 0.22 ns | slow (setup), fast (hold) |
 | vint late in de-integration, activations changed while the latches hold, against held (our own rows) | at most 0.05 count | 0.019 count fast, 0.0001 count low power | fs_125C_1v62, fast |
 | Model INL over all 17 sums after trim (stretch, conv bench) | at most 0.5 count | 0.53 count, missed | ss_n40C_1v62, low power |
-| Gain drift from -40 to 125 C at fixed trim (stretch) | within ±1 % | +0.36 % | fs_125C_1v62, low power |
+| Gain drift from -40 to 125 C at fixed trim (stretch) | within ±1 % | +0.36 % on the nominal devices, missed by trimmed parts with mismatch (worst sample +1.88 %, model) | fs_125C_1v62, low power |
 
 Every code of the conv bench (sums 1, 16, 0, 15 and 8) and of the pattern bench (six sums of a written
 pattern and its complement) is exact at every corner in both ranges, full scale included. Two earlier

@@ -24,7 +24,7 @@ iref -> replica_bias (range) -> vb -+-> 16 bit cells + keep-alive -> bl -> colum
 |---|---|---|
 | vdd, vss | supply | core supply and ground |
 | clk | input | conversion clock |
-| rst_n | input | asynchronous reset of the sequencer, active low |
+| rst_n | input | asynchronous reset of the sequencer, active low, held low after power-up until vdd is within its range, since the sequencer can power up in a state that ignores start |
 | start | input | starts a conversion when high at a rising clock edge, for one clock |
 | range | input | high for the fast range, low for the low-power range |
 | trim[3:0] | input | mirror gain trim, about 1.1 % a step |
@@ -126,9 +126,10 @@ ratio error at that setting was -0.92 to +0.66 % in the fast range and -0.71 to 
 (trim bench, one run a sample that reads both ranges).
 
 The gain drifts from -40 to 125 C at fixed trim by +0.06 to +0.36 % on the nominal devices (drift bench,
-transistors). A trimmed part also keeps the mismatch part of its ratio error, which the trim holds fixed while
-gm/I moves it as 1/T. Over the 20 samples of the gain bench this adds -1.22 to +1.52 % from -40 to 125 C, so
-the worst sample drifts by +1.88 % (model, `make records` on the run at f80bbba).
+transistors), within the ±1 % of the stretch row. A trimmed part also keeps the mismatch part of its ratio
+error, which the trim holds fixed while gm/I moves it as 1/T. Over the 20 samples of the gain bench this adds
+-1.22 to +1.52 % from -40 to 125 C, and the worst sample drifts by +1.88 % (model, `make records` on the run at
+f80bbba), so trimmed parts miss the stretch row.
 
 ## Noise
 
